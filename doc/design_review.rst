@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading the kit's models and by hand calculation, and a second reading of the plan and the specification added cases S1 and S2. Every failing case below was found on paper. The last column names the testbench row (in ``signoff/teaflash.toml`` or the locked limits) that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The OTA drove the tail line directly. Its output could not fall to the 0.62 to 0.72 V that the tails need and stay saturated, so at fast_hot the loop settled at a 0.55 V load drop with 29% too much tail current.
+     - serious
+     - The OTA drives the gate of a pfet current source near avdd - 0.75 V, and a diode-connected nfet turns that current into the tail line. The loop can be opened between ``bias_out`` and ``bias_in``.
+     - ``bias_loop_stability``, ``bias_drop_error`` and ``bias_ota_headroom`` at every corner in both modes, ``bias_startup``
+   * - R2
+     - 50 Ohm reference sources against a 2.8 kOhm ladder shrank the span to 0.410 V, which costs 3 dB of SNDR with an ideal quantizer.
+     - serious
+     - The ladder ends are specified at the pins, the ladder is about 4.75 kOhm, the bench sources are 10 Ohm, and the sine is applied at -0.5 dBFS.
+     - ``ladder_span`` (sine testbench, every corner), ``sndr_200``
+   * - R3
+     - Fixed interpolation resistors against loads that rise 4 times in low-power mode moved the edge thresholds by 0.8 to 1.9 LSB in one of the two modes.
+     - serious
+     - The interpolation resistors switch with the loads, so R_load/R_int = 2 in both modes, with two dummy preamplifiers at each end.
+     - ``threshold_error`` in both modes, ``sndr_50_lowpower``
+   * - R4
+     - Gain of 3.5, 500 MHz bandwidth and 1.8 mV pair offset could not all hold, and the INL limit failed on the worst of 10 mismatch samples in 52 to 95% of trials.
+     - serious
+     - Input devices are sized for offset (W x L of 16 um² or more), the bandwidth target is 350 MHz at slow_cold, and direct and interpolated outputs must match within 20 ps.
+     - ``frontend_bandwidth``, ``frontend_bandwidth_lowpower``, ``interpolation_delay``, ``frontend_gain``, and ``dnl`` and ``inl`` on the model (not built yet)
+   * - R5
+     - At about 7 CPU-seconds a conversion, ramps of 4 conversions a code and ramp-based comparator offsets needed about 250 CPU-minutes of CI against 240.
+     - serious
+     - Ramps at 2 conversions a code, comparator offsets by successive approximation, transients from the operating point, and record lengths set from the measured seconds a conversion.
+     - The table of seconds a conversion in the README, and the CI wall time
+   * - R6
+     - The bias loop has twice the loop gain and a pole four times lower in low-power mode, so a loop set to 60 degrees at full rate falls to about 26 degrees.
+     - minor
+     - Compensate for low-power mode first.
+     - ``bias_loop_stability`` at lowpower 0 and 1
+   * - R7
+     - An OR encoder gives the bitwise OR of two hot positions, so cells 15 and 16 together give code 31.
+     - minor
+     - One-hot to Gray by OR, a Gray register and a binary register. Two adjacent hot positions then give one of their two codes.
+     - ``midscale_ramp``, and ``encoder_bench`` with every adjacent pair of hot positions
+   * - R8
+     - A 16-input OR as two levels of or4_1 takes about 2.4 ns at ss_100C_1v60, more than the 2.25 ns low phase.
+     - minor
+     - NOR4 and NAND4 levels in the RTL, and an SDC input delay from the falling edge equal to the correction cell's delay.
+     - ``encoder_setup_slack`` (flow not built yet)
+   * - R9
+     - Budget slips in ladder power, clock driver load, comparator offset and the duty-cycle case.
+     - minor
+     - Corrected budgets of 11.9 mW and 3.2 mW, comparator offset sigma of 4.5 mV, duty cycle stated as high time over period.
+     - ``power_200``, ``power_50_lowpower``
+   * - S1
+     - No testbench produced a bubble, so a correction cell whose t[k-1] input is wired to t[k] still gave correct codes for every clean thermometer word and met every row. With the single bubble t[1..14] = 1, t[15] = 0, t[16] = 1 it makes positions 14 and 16 hot, and the Gray OR gives code 17 instead of 14.
+     - serious
+     - A transistor testbench of the clock driver, the 31 correction cells and the mapped encoder applies a single bubble at every position and some clean words, and compares each code with the corrected one. The miswired input is a planted fault.
+     - ``bubble_correction`` at every corner, and the fault ``bubble_input_miswired``
+   * - S2
+     - With vinp and vinn swapped at the frontend the output is 31 minus the right code. Every code still appears on the full-scale ramp, the midscale ramp errs by exactly 1 LSB, and no other row depends on polarity.
+     - serious
+     - The full-scale ramp counts a code as produced only where it lies within 1 LSB of that conversion's ideal code, so an inverted converter misses 30 codes.
+     - ``function_typical`` and ``function_corners``, and the measurement tests

@@ -1,0 +1,68 @@
+"""Converter figures"""
+
+import numpy as np
+
+from .table import MeasureError
+
+LSB = 0.025
+THRESHOLDS = -0.4 + LSB * np.arange(1, 32)
+CODES = 32
+
+
+def spectrum_figures(codes, cycles):
+    """(SNDR, SFDR) in dB of a coherent record, with the signal in bin cycles."""
+    codes = np.asarray(codes, dtype=float)
+    count = len(codes)
+    if count < 8:
+        raise MeasureError(f"{count} samples, too few for a spectrum")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(count + 1) // 2] *= 2
+    power[0] = 0
+    strongest = int(np.argmax(power))
+    if strongest != cycles:
+        raise MeasureError(f"the strongest tone is in bin {strongest}, not in bin {cycles}")
+    signal = power[cycles]
+    others = np.delete(power[1:], cycles - 1)
+    if others.sum() <= 0:
+        raise MeasureError("the record has no noise or distortion at all, so SNDR is undefined")
+    return 10 * np.log10(signal / others.sum()), 10 * np.log10(signal / others.max())
+
+
+def average_power(time, power, start, stop):
+    """Time average of power between start and stop, trapezoidal."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(times, time, power)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
+
+
+def ideal_codes(inputs):
+    """Number of ideal thresholds below each differential input."""
+    return np.searchsorted(THRESHOLDS, np.asarray(inputs, dtype=float), side="left")
+
+
+def code_error(codes, ideal):
+    codes, ideal = np.asarray(codes), np.asarray(ideal)
+    if codes.shape != ideal.shape or codes.size == 0:
+        raise MeasureError("codes and ideal codes differ in length or are empty")
+    return int(np.max(np.abs(codes - ideal)))
+
+
+def missing_codes(codes, ideal, tolerance=1):
+    """Codes of 0..31 never produced within tolerance of that sample's ideal code."""
+    codes, ideal = np.asarray(codes), np.asarray(ideal)
+    if codes.shape != ideal.shape or codes.size == 0:
+        raise MeasureError("codes and ideal codes differ in length or are empty")
+    produced = set(codes[np.abs(codes - ideal) <= tolerance].tolist())
+    return CODES - len(produced & set(range(CODES)))
+
+
+def corrected_code(word):
+    """Position k with t[k-1] and t[k] set and t[k+1] clear (t0 = 1, t32 = 0), 0 for none."""
+    bits = np.concatenate([[True], np.asarray(word, dtype=bool), [False]])
+    hot = np.nonzero(bits[:-2] & bits[1:-1] & ~bits[2:])[0] + 1
+    if len(hot) > 1:
+        raise MeasureError(f"the word {''.join('1' if bit else '0' for bit in word)} has more than one hot position: {hot.tolist()}")
+    return int(hot[0]) if len(hot) else 0

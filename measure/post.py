@@ -1,0 +1,68 @@
+"""Figures of a bench record, printed as name = value"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import figures, signals
+from .table import MeasureError, column, read_table
+
+
+def sine(table, options):
+    if not options.conversions or not options.cycles:
+        raise MeasureError("sine needs --conversions and --cycles")
+    edges, indices, codes = signals.sampled_codes(table, options.skip)
+    if len(codes) < options.conversions:
+        raise MeasureError(f"{len(codes)} samples in the record, {options.conversions} asked for")
+    chosen = indices[-options.conversions:]
+    sndr, sfdr = figures.spectrum_figures(codes[-options.conversions:], options.cycles)
+    time = column(table, "time")
+    power = figures.average_power(time, column(table, "power"), edges[chosen[0]], edges[chosen[-1] + 1])
+    return {"sndr_db": sndr, "sfdr_db": sfdr, "power_mw": power * 1e3, "conversions": options.conversions}
+
+
+def ramp(table, options):
+    edges, indices, codes = signals.sampled_codes(table, options.skip)
+    ideal = figures.ideal_codes(signals.sampled_inputs(table, edges, indices))
+    return {"missing_codes": figures.missing_codes(codes, ideal), "code_error_lsb": figures.code_error(codes, ideal),
+            "conversions": len(codes)}
+
+
+def midramp(table, options):
+    edges, indices, codes = signals.sampled_codes(table, options.skip)
+    ideal = figures.ideal_codes(signals.sampled_inputs(table, edges, indices))
+    return {"code_error_lsb": figures.code_error(codes, ideal), "codes_seen": len(np.unique(codes)), "conversions": len(codes)}
+
+
+def bubble(table, options):
+    edges, indices, codes = signals.sampled_codes(table, options.skip)
+    words = signals.sampled_words(table, edges, indices)
+    expected = np.array([figures.corrected_code(word) for word in words])
+    return {"bubble_failures": int(np.sum(codes != expected)), "words_checked": len(codes)}
+
+
+KINDS = {"sine": sine, "ramp": ramp, "midramp": midramp, "bubble": bubble}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.post", description="figures of a bench record")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("data")
+    parser.add_argument("--conversions", type=int, default=0)
+    parser.add_argument("--cycles", type=int, default=0)
+    parser.add_argument("--skip", type=int, default=0)
+    options = parser.parse_args(arguments)
+    try:
+        print(f"measure: reading {options.data}", file=sys.stderr)
+        results = KINDS[options.kind](read_table(options.data), options)
+    except MeasureError as error:
+        print(f"measure: {options.kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+"""ngspice wrdata tables"""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A record that can't give the figure asked for."""
+
+
+def read_table(path):
+    """Columns of a table written by wrdata with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} has {len(lines)} lines, too few for a record")
+    names = lines[0].split()
+    if not names or names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path} does not start with a header of distinct names beginning with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number} has {len(words)} fields, the header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number} holds a field that is not a number") from None
+    values = np.array(rows)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise from row to row")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"the record has no column {name} (it has {', '.join(table)})")
+    return table[name]

@@ -1,0 +1,190 @@
+* Estimated wire loads of teaflash
+
+* Kit-free capacitors for wiring that is not drawn, at 0.1 fF/um of assumed length.
+
+* input and ladder taps across the frontend row
+cwire_vinp vinp vss 40f $ 400 um
+cwire_vinn vinn vss 40f $ 400 um
+cwire_r2 r2 vss 6f $ 60 um
+cwire_r4 r4 vss 6f $ 60 um
+cwire_r6 r6 vss 6f $ 60 um
+cwire_r8 r8 vss 6f $ 60 um
+cwire_r10 r10 vss 6f $ 60 um
+cwire_r12 r12 vss 6f $ 60 um
+cwire_r14 r14 vss 6f $ 60 um
+cwire_r16 r16 vss 6f $ 60 um
+cwire_r18 r18 vss 6f $ 60 um
+cwire_r20 r20 vss 6f $ 60 um
+cwire_r22 r22 vss 6f $ 60 um
+cwire_r24 r24 vss 6f $ 60 um
+cwire_r26 r26 vss 6f $ 60 um
+cwire_r28 r28 vss 6f $ 60 um
+cwire_r30 r30 vss 6f $ 60 um
+cwire_r32 r32 vss 6f $ 60 um
+cwire_r34 r34 vss 6f $ 60 um
+cwire_r36 r36 vss 6f $ 60 um
+cwire_r19 r19 vss 25f $ 250 um
+* frontend to comparators
+cwire_outp1 outp1 vss 4f $ 40 um
+cwire_outn1 outn1 vss 4f $ 40 um
+cwire_outp2 outp2 vss 4f $ 40 um
+cwire_outn2 outn2 vss 4f $ 40 um
+cwire_outp3 outp3 vss 4f $ 40 um
+cwire_outn3 outn3 vss 4f $ 40 um
+cwire_outp4 outp4 vss 4f $ 40 um
+cwire_outn4 outn4 vss 4f $ 40 um
+cwire_outp5 outp5 vss 4f $ 40 um
+cwire_outn5 outn5 vss 4f $ 40 um
+cwire_outp6 outp6 vss 4f $ 40 um
+cwire_outn6 outn6 vss 4f $ 40 um
+cwire_outp7 outp7 vss 4f $ 40 um
+cwire_outn7 outn7 vss 4f $ 40 um
+cwire_outp8 outp8 vss 4f $ 40 um
+cwire_outn8 outn8 vss 4f $ 40 um
+cwire_outp9 outp9 vss 4f $ 40 um
+cwire_outn9 outn9 vss 4f $ 40 um
+cwire_outp10 outp10 vss 4f $ 40 um
+cwire_outn10 outn10 vss 4f $ 40 um
+cwire_outp11 outp11 vss 4f $ 40 um
+cwire_outn11 outn11 vss 4f $ 40 um
+cwire_outp12 outp12 vss 4f $ 40 um
+cwire_outn12 outn12 vss 4f $ 40 um
+cwire_outp13 outp13 vss 4f $ 40 um
+cwire_outn13 outn13 vss 4f $ 40 um
+cwire_outp14 outp14 vss 4f $ 40 um
+cwire_outn14 outn14 vss 4f $ 40 um
+cwire_outp15 outp15 vss 4f $ 40 um
+cwire_outn15 outn15 vss 4f $ 40 um
+cwire_outp16 outp16 vss 4f $ 40 um
+cwire_outn16 outn16 vss 4f $ 40 um
+cwire_outp17 outp17 vss 4f $ 40 um
+cwire_outn17 outn17 vss 4f $ 40 um
+cwire_outp18 outp18 vss 4f $ 40 um
+cwire_outn18 outn18 vss 4f $ 40 um
+cwire_outp19 outp19 vss 4f $ 40 um
+cwire_outn19 outn19 vss 4f $ 40 um
+cwire_outp20 outp20 vss 4f $ 40 um
+cwire_outn20 outn20 vss 4f $ 40 um
+cwire_outp21 outp21 vss 4f $ 40 um
+cwire_outn21 outn21 vss 4f $ 40 um
+cwire_outp22 outp22 vss 4f $ 40 um
+cwire_outn22 outn22 vss 4f $ 40 um
+cwire_outp23 outp23 vss 4f $ 40 um
+cwire_outn23 outn23 vss 4f $ 40 um
+cwire_outp24 outp24 vss 4f $ 40 um
+cwire_outn24 outn24 vss 4f $ 40 um
+cwire_outp25 outp25 vss 4f $ 40 um
+cwire_outn25 outn25 vss 4f $ 40 um
+cwire_outp26 outp26 vss 4f $ 40 um
+cwire_outn26 outn26 vss 4f $ 40 um
+cwire_outp27 outp27 vss 4f $ 40 um
+cwire_outn27 outn27 vss 4f $ 40 um
+cwire_outp28 outp28 vss 4f $ 40 um
+cwire_outn28 outn28 vss 4f $ 40 um
+cwire_outp29 outp29 vss 4f $ 40 um
+cwire_outn29 outn29 vss 4f $ 40 um
+cwire_outp30 outp30 vss 4f $ 40 um
+cwire_outn30 outn30 vss 4f $ 40 um
+cwire_outp31 outp31 vss 4f $ 40 um
+cwire_outn31 outn31 vss 4f $ 40 um
+* comparators to correction cells
+cwire_t1 t1 vss 3f $ 30 um
+cwire_tb1 tb1 vss 2f $ 20 um
+cwire_t2 t2 vss 3f $ 30 um
+cwire_tb2 tb2 vss 2f $ 20 um
+cwire_t3 t3 vss 3f $ 30 um
+cwire_tb3 tb3 vss 2f $ 20 um
+cwire_t4 t4 vss 3f $ 30 um
+cwire_tb4 tb4 vss 2f $ 20 um
+cwire_t5 t5 vss 3f $ 30 um
+cwire_tb5 tb5 vss 2f $ 20 um
+cwire_t6 t6 vss 3f $ 30 um
+cwire_tb6 tb6 vss 2f $ 20 um
+cwire_t7 t7 vss 3f $ 30 um
+cwire_tb7 tb7 vss 2f $ 20 um
+cwire_t8 t8 vss 3f $ 30 um
+cwire_tb8 tb8 vss 2f $ 20 um
+cwire_t9 t9 vss 3f $ 30 um
+cwire_tb9 tb9 vss 2f $ 20 um
+cwire_t10 t10 vss 3f $ 30 um
+cwire_tb10 tb10 vss 2f $ 20 um
+cwire_t11 t11 vss 3f $ 30 um
+cwire_tb11 tb11 vss 2f $ 20 um
+cwire_t12 t12 vss 3f $ 30 um
+cwire_tb12 tb12 vss 2f $ 20 um
+cwire_t13 t13 vss 3f $ 30 um
+cwire_tb13 tb13 vss 2f $ 20 um
+cwire_t14 t14 vss 3f $ 30 um
+cwire_tb14 tb14 vss 2f $ 20 um
+cwire_t15 t15 vss 3f $ 30 um
+cwire_tb15 tb15 vss 2f $ 20 um
+cwire_t16 t16 vss 3f $ 30 um
+cwire_tb16 tb16 vss 2f $ 20 um
+cwire_t17 t17 vss 3f $ 30 um
+cwire_tb17 tb17 vss 2f $ 20 um
+cwire_t18 t18 vss 3f $ 30 um
+cwire_tb18 tb18 vss 2f $ 20 um
+cwire_t19 t19 vss 3f $ 30 um
+cwire_tb19 tb19 vss 2f $ 20 um
+cwire_t20 t20 vss 3f $ 30 um
+cwire_tb20 tb20 vss 2f $ 20 um
+cwire_t21 t21 vss 3f $ 30 um
+cwire_tb21 tb21 vss 2f $ 20 um
+cwire_t22 t22 vss 3f $ 30 um
+cwire_tb22 tb22 vss 2f $ 20 um
+cwire_t23 t23 vss 3f $ 30 um
+cwire_tb23 tb23 vss 2f $ 20 um
+cwire_t24 t24 vss 3f $ 30 um
+cwire_tb24 tb24 vss 2f $ 20 um
+cwire_t25 t25 vss 3f $ 30 um
+cwire_tb25 tb25 vss 2f $ 20 um
+cwire_t26 t26 vss 3f $ 30 um
+cwire_tb26 tb26 vss 2f $ 20 um
+cwire_t27 t27 vss 3f $ 30 um
+cwire_tb27 tb27 vss 2f $ 20 um
+cwire_t28 t28 vss 3f $ 30 um
+cwire_tb28 tb28 vss 2f $ 20 um
+cwire_t29 t29 vss 3f $ 30 um
+cwire_tb29 tb29 vss 2f $ 20 um
+cwire_t30 t30 vss 3f $ 30 um
+cwire_tb30 tb30 vss 2f $ 20 um
+cwire_t31 t31 vss 3f $ 30 um
+cwire_tb31 tb31 vss 2f $ 20 um
+* correction cells to encoder
+cwire_onehot1 onehot1 vss 12f $ 120 um
+cwire_onehot2 onehot2 vss 12f $ 120 um
+cwire_onehot3 onehot3 vss 12f $ 120 um
+cwire_onehot4 onehot4 vss 12f $ 120 um
+cwire_onehot5 onehot5 vss 12f $ 120 um
+cwire_onehot6 onehot6 vss 12f $ 120 um
+cwire_onehot7 onehot7 vss 12f $ 120 um
+cwire_onehot8 onehot8 vss 12f $ 120 um
+cwire_onehot9 onehot9 vss 12f $ 120 um
+cwire_onehot10 onehot10 vss 12f $ 120 um
+cwire_onehot11 onehot11 vss 12f $ 120 um
+cwire_onehot12 onehot12 vss 12f $ 120 um
+cwire_onehot13 onehot13 vss 12f $ 120 um
+cwire_onehot14 onehot14 vss 12f $ 120 um
+cwire_onehot15 onehot15 vss 12f $ 120 um
+cwire_onehot16 onehot16 vss 12f $ 120 um
+cwire_onehot17 onehot17 vss 12f $ 120 um
+cwire_onehot18 onehot18 vss 12f $ 120 um
+cwire_onehot19 onehot19 vss 12f $ 120 um
+cwire_onehot20 onehot20 vss 12f $ 120 um
+cwire_onehot21 onehot21 vss 12f $ 120 um
+cwire_onehot22 onehot22 vss 12f $ 120 um
+cwire_onehot23 onehot23 vss 12f $ 120 um
+cwire_onehot24 onehot24 vss 12f $ 120 um
+cwire_onehot25 onehot25 vss 12f $ 120 um
+cwire_onehot26 onehot26 vss 12f $ 120 um
+cwire_onehot27 onehot27 vss 12f $ 120 um
+cwire_onehot28 onehot28 vss 12f $ 120 um
+cwire_onehot29 onehot29 vss 12f $ 120 um
+cwire_onehot30 onehot30 vss 12f $ 120 um
+cwire_onehot31 onehot31 vss 12f $ 120 um
+* clock spine and branches
+cwire_clk clk vss 5f $ 50 um
+cwire_clk_sample clk_sample vss 45f $ 450 um
+cwire_clk_correct clk_correct vss 45f $ 450 um
+cwire_clk_encode clk_encode vss 15f $ 150 um
+cwire_tail_gate tail_gate vss 40f $ 400 um
