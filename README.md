@@ -37,9 +37,9 @@ Every figure below comes from `signoff sim` runs of the schematic netlists (tran
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| SNDR at 200 MS/s, 96.9 MHz input | at least 27 dB | 30.3 dB | 27.2 dB | 28.1 dB | sine |
+| SNDR at 200 MS/s, 96.9 MHz input | at least 27 dB | 27.8 dB | 27.2 dB | 28.1 dB | sine |
 | SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.5 dB | | | sine |
-| Power at 200 MS/s | at most 15 mW | 9.45 mW | | | sine |
+| Power at 200 MS/s | at most 15 mW | 10.8 mW | | | sine |
 | Power at 50 MS/s, low-power mode | at most 4 mW | 3.04 mW | | | sine |
 | Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
 | Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 0 | midramp |
