@@ -30,6 +30,27 @@ Different results outside signoff
 Stale vector in an AC measurement
    ``meas ... at=$&vector`` failed after ``ac`` switched plots, because the vector lived in the operating-point plot. The value is copied into a shell variable with ``set`` first.
 
+Comparator and correction cell
+------------------------------
+
+Hysteresis of more than 1 mV
+   A NAND latch on the StrongARM outputs loaded them by its own state, so a -1 mV input resolved as the previous decision at typical. Driving the latch's pfets straight from the StrongARM outputs brought the same hysteresis back through coupling from the switching latch output. Both outputs now drive equal inverters, and only these drive the latch.
+
+Slow second latch output
+   A NOR latch with series pfets settled its second output at 0.64 ns at slow_cold. It was replaced by nfets that clear t and tb and a cross-coupled inverter pair (0.515 ns).
+
+Simulator stop at fast_hot
+   An nfet_01v8 of W = 6 um with nf = 2 (3 um fingers) stops ngspice at ff and 85 C, in a kit bin with a negative u0. The finger widths were changed, and every geometry in use was run at all three corners.
+
+Slow clock edges
+   With pfets twice the nfets, clk_sample rose in 90 ps and clk_correct in 84 ps at typical. Pfets of about three times the nfets give 75 ps or less at every corner.
+
+Correction output stuck high at slow_cold
+   A static keeper was too strong for the two series 1 um tri-state pfets, so a onehot output stayed high, and the cell took 334 ps to go cold at typical. The keeper is now clocked and off during evaluation, and the tri-state pfets are 2 um.
+
+Bubble testbench run time
+   A 20 ps step cap cost 351 CPU-seconds. ``.tran 50p 208.5n 0 0.5n`` gives the same codes in 176 CPU-seconds.
+
 Encoder
 -------
 
@@ -39,5 +60,8 @@ Undriven outputs after mapping
 Whole converter
 ---------------
 
+SNDR at typical fell from 30.3 dB to 27.8 dB
+   The first whole-converter sine run at typical, made before the last frontend changes (higher tail current, 40/0.4 um inputs, narrower interpolation switches), gave 30.3 dB and 9.45 mW. With the final frontend it gives 27.8 dB and 10.8 mW. The errors lie on the steep parts of the sine, so the loss is dynamic, but which of these changes caused it has not been isolated yet. The row still holds at every corner, with 0.24 dB of margin at slow_cold.
+
 Low-power sine run longer than 15 CPU-minutes
-   The transient step of 50 ps also capped the largest time step, so the 1.42 us record at 50 MS/s needed over 28,000 steps and ran for more than 25 minutes. The transient step, and with it the largest time step, is now a fiftieth of the clock period, which brought a 15-conversion low-power run from 201 to 161 CPU-seconds. The low-power record still runs for about 15 CPU-minutes.
+   The transient step of 50 ps also capped the largest time step, so the 1.42 us record at 50 MS/s needed over 28,000 steps and ran for more than 25 minutes. The transient step, and with it the largest time step, is now a fiftieth of the clock period, which brought a 15-conversion low-power run from 201 to 161 CPU-seconds. The whole low-power record then ran in 761 s in CI.

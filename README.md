@@ -33,19 +33,27 @@ The code of the sample taken at rising edge n of clk is valid from shortly after
 
 ## Results
 
-Every figure below comes from `signoff sim` runs of the schematic netlists (transistors, with estimated wire loads, no extracted layout) with the testbenches named in the table. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). Rows not yet measured are listed in `signoff/pending`.
+Every figure below comes from the `signoff run` that `make test` makes in CI (its table is `build/signoff/teaflash/spec/table.md`), on the schematic netlists: transistors with estimated wire loads, no extracted layout. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. The rows of the real-number model and the encoder flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| SNDR at 200 MS/s, 96.9 MHz input | at least 27 dB | 27.8 dB | 27.2 dB | 28.1 dB | sine |
+| SNDR at 200 MS/s, 96.9 MHz input at -0.5 dBFS | at least 27 dB | 27.8 dB | 27.2 dB | 28.1 dB | sine |
 | SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.5 dB | | | sine |
-| Power at 200 MS/s | at most 15 mW | 10.8 mW | | | sine |
+| Power at 200 MS/s, ladder and encoder included | at most 15 mW | 10.8 mW | | | sine |
 | Power at 50 MS/s, low-power mode | at most 4 mW | 3.04 mW | | | sine |
-| Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
+| Codes never produced within 1 LSB of the ideal code, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
 | Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 0 | midramp |
-| Ladder span at the pins | 472.6 to 477.4 mV | 473.1 mV | 473.3 mV | 472.9 mV | sine |
-| Words miscorrected, single bubbles at every position | 0 | 0 of 37 | 0 of 37 | 0 of 37 | bubble |
-| Encoder testbench failures and unknown outputs | 0 | 0 and 0 | | | encoder_bench (RTL, Icarus) |
+| Ladder span at the pins, 10 Ohm sources | 472.6 to 477.4 mV | 473.1 mV | 473.3 mV | 472.9 mV | sine |
+| Miscorrected words, a single bubble at every position | 0 | 0 of 37 | 0 of 37 | 0 of 37 | bubble |
+| Bias loop phase margin, full rate and low power | at least 60 degrees | 85.4, 72.0 | 84.7, 68.8 | 86.0, 74.6 | bias_loop |
+| Bias start-up to 1%, full rate and low power | at most 1000 ns | 286, 186 ns | 403, 312 ns | 211, 109 ns | startup |
+| Threshold error before mismatch, worst mode | at most 0.25 LSB | 0.11 LSB | 0.10 LSB | 0.11 LSB | frontend_dc |
+| Frontend bandwidth, full rate | at least 350 MHz | 455 MHz | 404 MHz | 519 MHz | frontend_ac |
+| Frontend bandwidth, low power | at least 90 MHz | 151 MHz | 133 MHz | 178 MHz | frontend_ac |
+| Comparator decision, 1 mV input | at most 0.6 ns | 0.33 ns | 0.52 ns | 0.27 ns | comparator |
+| Encoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | encoder_bench (RTL in Icarus) |
+
+The SNDR at 200 MS/s has little margin at slow_cold (0.24 dB). The errors of that record lie on the steep parts of the sine, so they come from the frontend's settling and the comparators' sampling, not from the static thresholds (frontend_dc).
 
 ## Using it
 
@@ -60,7 +68,17 @@ make test    # build, the unit tests, then signoff run on signoff/teaflash.toml
 
 ## Testbench cost
 
-RUNTIME_TABLE
+Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point. The record lengths were chosen from the seconds a conversion below, which are the run times of the CI run above (eight runs side by side on eight cores). The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency.
+
+| Testbench | Record | Conversions simulated | Seconds (typical, slow_cold, fast_hot) | Seconds a conversion |
+|---|---|---|---|---|
+| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 660, 660, 680 | 9.3 to 9.6 |
+| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 761 (typical only) | 10.7 |
+| ramp | 70 conversions, 2.1 a code | 77 | 611, 561, 578 | 7.3 to 7.9 |
+| midramp | 64 conversions over 1 LSB | 71 | 560, 511, 577 | 7.2 to 8.1 |
+| bubble (comparators, correction, encoder) | 37 judged words | 42 | 197, 192, 185 | 4.4 to 4.7 |
+
+The longest run (the low-power sine) takes 12.7 CPU-minutes, within the 15 CPU-minutes allowed for one run, and the whole CI run took 1328 s (22 minutes) on eight cores, of which `signoff run` spent 1140 s in the rows and 182 s in the planted faults. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
 
 ## Documents
 
