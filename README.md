@@ -21,7 +21,7 @@ A res_high_po ladder sets the references of twenty resistive-load preamplifiers 
 |---|---|---|
 | vinp, vinn | analog input | 0.8 Vpp differential, 1.1 V common mode |
 | vref_top, vref_bot | analog input | ladder ends at the pins, 1.3375 V and 0.8625 V, from sources of 10 Ohm or less |
-| clk | input | sample clock, 200 MHz (50 MHz in low-power mode), 45 to 55% high time |
+| clk | input | sample clock, 200 MHz (50 MHz in low-power mode), CMOS levels, 50% high time (45% and 55% are not simulated yet) |
 | lowpower | input | static, high selects the 50 MS/s mode |
 | rst_n | input | asynchronous encoder reset, active low |
 | code[4:0] | output | binary code, two cycles after the sampling edge |
