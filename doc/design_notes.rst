@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a design failure met while the first working converter was built, with its cause and the fix. Figures come from ``signoff sim`` runs of the schematic netlists unless the entry says otherwise.
+Each entry records a design failure met while the first working converter was built, with its cause and the fix. Every figure comes from the schematic netlists, simulated by ``signoff sim`` or, where the entry names a scratch or hand run, by ngspice directly.
 
 Frontend
 --------
@@ -43,13 +43,13 @@ Simulator stop at fast_hot
    An nfet_01v8 of W = 6 um with nf = 2 (3 um fingers) stops ngspice at ff and 85 C, in a kit bin with a negative u0. The finger widths were changed, and every geometry in use was run at all three corners.
 
 Slow clock edges
-   With pfets twice the nfets, clk_sample rose in 90 ps and clk_correct in 84 ps at typical. Pfets of about three times the nfets give 75 ps or less at every corner.
+   In a scratch ngspice deck with the real loads, with pfets twice the nfets, clk_sample rose in 90 ps and clk_correct in 84 ps at typical. Pfets of about three times the nfets give 75 ps or less at every corner.
 
 Correction output stuck high at slow_cold
    A static keeper was too strong for the two series 1 um tri-state pfets, so a onehot output stayed high, and the cell took 334 ps to go cold at typical. The keeper is now clocked and off during evaluation, and the tri-state pfets are 2 um.
 
 Bubble testbench run time
-   A 20 ps step cap cost 351 CPU-seconds. ``.tran 50p 208.5n 0 0.5n`` gives the same codes in 176 CPU-seconds.
+   In hand runs at typical, a 20 ps step cap cost 351 CPU-seconds. ``.tran 50p 208.5n 0 0.5n`` gives the same codes in 176 CPU-seconds.
 
 Encoder
 -------
@@ -64,4 +64,4 @@ SNDR at typical fell from 30.3 dB to 27.8 dB
    The first whole-converter sine run at typical, made before the last frontend changes (higher tail current, 40/0.4 um inputs, narrower interpolation switches), gave 30.3 dB and 9.45 mW. With the final frontend it gives 27.8 dB and 10.8 mW. The errors lie on the steep parts of the sine, so the loss is dynamic, but which of these changes caused it has not been isolated yet. The row still holds at every corner, with 0.24 dB of margin at slow_cold.
 
 Low-power sine run longer than 15 CPU-minutes
-   The transient step of 50 ps also capped the largest time step, so the 1.42 us record at 50 MS/s needed over 28,000 steps and ran for more than 25 minutes. The transient step, and with it the largest time step, is now a fiftieth of the clock period, which brought a 15-conversion low-power run from 201 to 161 CPU-seconds. The whole low-power record then ran in 761 s in CI.
+   The transient step of 50 ps also capped the largest time step, so the 1.42 us record at 50 MS/s needed over 28,000 steps and had not finished after 25 minutes, when it was stopped. The transient step, and with it the largest time step, is now a fiftieth of the clock period, which brought a 15-conversion low-power hand run from 201 to 161 CPU-seconds. The whole low-power record then ran in 761 s in CI.

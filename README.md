@@ -33,7 +33,7 @@ The code of the sample taken at rising edge n of clk is valid from shortly after
 
 ## Results
 
-Every figure below comes from the `signoff run` that `make test` makes in CI (its table is `build/signoff/teaflash/spec/table.md`), on the schematic netlists: transistors with estimated wire loads, no extracted layout. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. The rows of the real-number model and the encoder flow are not built yet and are listed in `signoff/pending`.
+Every figure below comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design (its table is `build/signoff/teaflash/spec/table.md`), on the schematic netlists: transistors with estimated wire loads, no extracted layout. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. The rows of the real-number model and the encoder flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below comes from the `signoff run` that `make test` makes in CI (it
 | Comparator decision, 1 mV input | at most 0.6 ns | 0.33 ns | 0.52 ns | 0.27 ns | comparator |
 | Encoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | encoder_bench (RTL in Icarus) |
 
-The SNDR at 200 MS/s has little margin at slow_cold (0.24 dB). The errors of that record lie on the steep parts of the sine, so they come from the frontend's settling and the comparators' sampling, not from the static thresholds (frontend_dc).
+The SNDR at 200 MS/s has little margin at slow_cold (0.24 dB). The errors of that record lie on the steep parts of the sine, so the loss is dynamic rather than in the static thresholds (frontend_dc). Its cause is not isolated yet.
 
 ## Using it
 
@@ -78,7 +78,7 @@ Each whole-converter testbench runs as one ngspice transient on one thread, from
 | midramp | 64 conversions over 1 LSB | 71 | 560, 511, 577 | 7.2 to 8.1 |
 | bubble (comparators, correction, encoder) | 37 judged words | 42 | 197, 192, 185 | 4.4 to 4.7 |
 
-The longest run (the low-power sine) takes 12.7 CPU-minutes, within the 15 CPU-minutes allowed for one run, and the whole CI run took 1328 s (22 minutes) on eight cores, of which `signoff run` spent 1140 s in the rows and 182 s in the planted faults. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
+The longest run (the low-power sine) took 12.7 minutes of wall time on one thread with no other load on its core, within the 15 CPU-minutes allowed for one run, and the whole CI run took 1328 s (22 minutes) on eight cores, of which `signoff run` spent 1140 s in the rows and 182 s in the planted faults. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
 
 ## Documents
 
