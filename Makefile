@@ -9,14 +9,36 @@ LEAF_NETLISTS := $(patsubst xschem/%.sch,$(NETLIST)/%.spice,$(SCHEMATICS))
 ENCODER_NETLIST := $(NETLIST)/encoder.spice
 SIGNOFF_CONFIG := signoff/teaflash.toml
 PYTHON ?= python3
+CROSSINGS := slow_hot_low,fast_hot_low,fast_cold_high,slow_passives_low,fast_passives_high
 
-.PHONY: all netlists encoder generate sim test clean
+.PHONY: all netlists encoder generate sim test crossings mismatch-sine clean
 
-all: netlists encoder
+all: netlists encoder layout
 
 netlists: $(LEAF_NETLISTS)
 
 encoder: $(ENCODER_NETLIST)
+
+# draw the frontend in Magic
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-picture
+
+layout: $(LAYOUT)/frontend.gds
+
+$(LAYOUT)/frontend.gds: layout/frontend.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && FRONTEND_GDS=frontend.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/frontend.tcl) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -a '^frontend:' $(LAYOUT)/magic.log
+	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/magic.log"; exit 1; }
+
+# render the datasheet picture of the frontend
+layout-picture: $(LAYOUT)/frontend.gds scripts/render_layout.py
+	$(KLAYOUT_PYTHON) scripts/render_layout.py $< doc/frontend_layout.png --width 1400
 
 # netlist leaf cells
 $(NETLIST)/%.spice: xschem/%.sch
@@ -49,7 +71,24 @@ sim: all
 # unit tests, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(SIGNOFF_CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	signoff run signoff/frontend.toml; frontend=$$?; \
+	signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	test $$frontend -eq 0 && exit $$status; exit $$frontend
+
+# run the shortest bench of each block at the corner crossings, two simulations at a time
+# The dynamic error runs at full rate only, where it is larger, to keep the target near an hour.
+crossings: all
+	signoff sim crossings/teaflash_crossings.toml comparator bubble \
+	  --corner $(CROSSINGS) --out $(BUILD)/crossings/backend -j 2
+	signoff sim crossings/teaflash_crossings.toml bias_loop bias_headroom startup frontend_dc frontend_ac \
+	  --corner $(CROSSINGS) --at lowpower=0,1 --out $(BUILD)/crossings/frontend -j 2
+	signoff sim crossings/teaflash_crossings.toml frontend_tran \
+	  --corner $(CROSSINGS) --out $(BUILD)/crossings/dynamic -j 2
+
+# run the whole-converter sine at typical on mismatch samples 1 and 2
+mismatch-sine: all
+	signoff sim crossings/teaflash_mismatch.toml sine --corner typical --samples 2 --out $(BUILD)/mismatch_sine -j 1
 
 clean:
 	rm -rf $(BUILD)

@@ -12,7 +12,8 @@ vbot vref_bot_source 0 0.8625
 rbot vref_bot_source vref_bot 10
 
 * clock, mode pin and reset
-vclk clk_source 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+.param duty=0.5
+vclk clk_source 0 pulse(0 {vdd} {tclk/2} 100p 100p {duty*tclk-100p} {tclk})
 rclk clk_source clk 50
 vlowpower lowpower_source 0 {lowpower*vdd}
 rlowpower lowpower_source lowpower 50

@@ -65,3 +65,160 @@ SNDR at typical fell from 30.3 dB to 27.8 dB
 
 Low-power sine run longer than 15 CPU-minutes
    The transient step of 50 ps also capped the largest time step, so the 1.42 us record at 50 MS/s needed over 28,000 steps and had not finished after 25 minutes, when it was stopped. The transient step, and with it the largest time step, is now a fiftieth of the clock period, which brought a 15-conversion low-power hand run from 201 to 161 CPU-seconds. The whole low-power record then ran in 761 s in CI.
+
+Duty cycle, mode change and offset testbenches
+----------------------------------------------
+
+Every successive approximation ended at -32.8 mV
+   In the control language, ``>`` redirects output, so ``let high = v(t1)[last] > v(tb1)[last]`` wrote a file named after the right operand and assigned the left one. The offset testbench now compares with ``gt``, and the mode-change testbench masks its windows with ``gt`` and ``lt``. A known 3 mV and -2 mV source in series with two inputs of a scratch copy of the deck then moved those trip points by exactly that amount.
+
+Source values that did not change
+   ``alter vp1 dc = value`` left the source at its old value in ngspice, and a ``let`` with two ``@vp1[dc]`` terms failed as an operation on wildcards. The testbench uses ``alter vp1 value`` and reads each source into its own vector first.
+
+Search state lost between transients
+   Vectors made by ``let`` belong to the plot of the last transient and are gone after the next one. Each input source holds its comparator's estimate instead, and the step is kept in a shell variable.
+
+One mismatch sample refused
+   ``signoff sim`` accepts ``--samples`` of 0 or of 2 and more, so ``make mismatch-sine`` runs two samples (15.5 minutes in all) instead of one.
+
+OTA output in triode at two crossings
+   ``make crossings`` gives an OTA headroom (``bias_headroom``) of 26 mV at slow_hot_low and -8 mV at slow_passives_low, both at full rate, against the 50 mV of row ``bias_ota_headroom`` (schematic). Both crossings have slow transistors at 1.7 V. The loop still holds the replica drop within 0.94% and 1.52% there, but at -8 mV the output device is in triode, which lowers the OTA's gain. This is open.
+
+Comparator offset sigma of 7.6 mV
+   ``signoff sim signoff/teaflash.toml comparator_offset --corner typical --samples 10`` gave 7.61 mV on the schematic of the first converter, against 4.5 mV in the budget (per sample 6.36 to 8.90 mV). The StrongARM input pair was 5/0.4 um (2 um2 each) and its cross-coupled nfets 3/0.15 um (0.45 um2 each). The comparator was resized, as the section on the comparator offset records.
+
+Frontend testbenches and run time
+---------------------------------
+
+Bandwidth and delay measured only at midscale
+   The AC testbench used to read outputs 15 to 17 with the input at midscale. With each output biased at its own threshold in turn, the frontend of the first converter gave 309 to 455 MHz and group delays at 100 MHz from 437 to 557 ps (``signoff sim ... frontend_ac --corner typical``, schematic), the slowest outputs being 5, 6, 26 and 27. In a scratch copy of the testbench with a 1 uF capacitor on every ladder tap, every output reached 455 MHz or more and the delays spread by 32 ps, all of it at the array ends. Reference feedthrough therefore sets the small-signal bandwidth away from midscale too. The testbench now biases every output at its own threshold and prints the worst bandwidth and gain, the largest delay step between neighbouring (direct and interpolated) outputs, and the spread of all 31 delays.
+
+Operating point of the bias OTA lost after extraction
+   The OTA headroom was read from the output devices' ``vdsat`` inside the frontend, but an extracted netlist renumbers its devices, so the probe cannot work once the frontend is drawn. The tail line drives only gates, so the replica and OTA alone set the loop's operating point. The ``bias_headroom`` testbench builds the ladder, replica and OTA from their schematics and reads the devices there. At typical it gives the same load drop error as ``bias_loop`` (0.4643% in low power, both ``signoff sim`` runs on the schematic).
+
+DC sweeps 25 times slower under signoff
+   ``frontend_dc`` took about 50 s a run under ``signoff sim``, and 2 s in a bare ngspice run of the same deck. The kit runs in ngspice's HSPICE compatibility mode under signoff, and in that mode the 45-point sweep of ladder and frontend needed 14,421 Newton iterations against 598 (scratch runs with ``rusage``). A transient of the same circuit needed the same iterations in both modes. The sweep step is now 8 mV, and the thresholds are interpolated linearly across the odd-symmetric transfer of each output.
+
+Whole-converter transients with the default solver
+   A 19-conversion midscale run took 122 s with ngspice's default sparse solver and 66 s with KLU, with the same codes and input waveform to within 6 mV (scratch runs of the ``signoff sim`` deck at typical). Raising the largest time step from a fiftieth to a twentieth of the clock period saved only 9%, so it was left alone. Every simulation of the configuration now uses KLU.
+
+Ladder and frontend dynamic error
+---------------------------------
+
+Resistors at widths the kit does not draw
+   The preamplifier and replica loads, the interpolation links and the OTA divider were res_high_po 1 and 2 um wide, and the kit models and draws this resistor only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. Each is now at a kit width. Its length comes from an operating-point run of the kit's model at tt, because the end resistance makes lengths from squares alone up to 30% wrong for the short link pieces.
+
+   ==============================  ===========  ============  ===========
+   Resistor                        Width (um)   Length (um)   At tt
+   ==============================  ===========  ============  ===========
+   load, full-rate part (R)        1.41         14.89         3.71 kOhm
+   load, low-power part (3R)       1.41         47.28         11.17 kOhm
+   link end piece, two a link      1.41         0.851         474 Ohm
+   link switched piece (3R_int)    1.41         26.93         6.48 kOhm
+   tap link end piece              2.85         0.824         237 Ohm
+   tap link switched piece         2.85         27.22         3.24 kOhm
+   OTA divider unit, seven         0.69         31.42         15.3 kOhm
+   ==============================  ===========  ============  ===========
+
+   The loads and links are 18% lower than in the first converter (see the bandwidth entry below).
+
+Interpolation switch on the preamplifier output
+   Each link was 3R_int shorted by a pfet from the preamplifier output side, so the switch's junctions hung on the output node. A link is now half of R_int, then 3R_int with the switch across it, then the other half, so the switch sits between two resistor ends and neither the preamplifier output nor the midpoint carries it. The tap links, which make each direct output lag like a midpoint, are built the same way at twice the width. The averaging ratio R_load/R_int below takes the switch resistance from operating-point runs at 27 C with the source at 1.35 V (pfet_01v8, L = 0.15 um): 3.09 kOhm for the 2 um link switch at tt, 3.65 kOhm at ss and 2.61 kOhm at ff, and 326 Ohm for the 10 um load switch at tt. A ratio of 2 at full rate would need a link switch of about 15 um, which the bandwidth row does not allow.
+
+   ==========  ===================  ====================  ==================================
+   Mode        R_load               Link (R_int)          Ratio
+   ==========  ===================  ====================  ==================================
+   full rate   3.71 + 0.33 kOhm     0.95 + 3.09 kOhm      1.00 (0.88, 1.13 with ss, ff fets)
+   low power   14.87 kOhm           7.43 kOhm             2.00
+   ==========  ===================  ====================  ==================================
+
+   With the links at the first converter's resistances (ratio 1.12 at tt) and the first converter's ladder, ``signoff sim signoff/teaflash.toml frontend_dc --corner typical`` gave a threshold error of 0.055 LSB at full rate and 0.107 LSB in low-power mode, and a threshold INL of 0.036 and 0.070 LSB (schematic).
+
+Reference feedthrough
+   The input couples through the gate capacitance of the reference-side input devices into the ladder taps. ``frontend_tran`` maps each comparator input, just before its clock edge, back to an input through that output's DC transfer and compares it with the input at the common delay. The table gives each attempt at typical on the schematic. The runs marked scratch are copies of the ``signoff sim`` deck run by ngspice in the same compatibility mode with the sparse solver and the comparator of the first converter. The ``signoff sim`` runs use KLU and the comparator with the 8/0.5 um input pair.
+
+   ==========================================  ===============  ================  =====  ==================
+   Ladder                                      Run              rms, worst (LSB)  Gain   Gain removed (LSB)
+   ==========================================  ===============  ================  =====  ==================
+   first converter (0.8 pF at r19), full rate  scratch          0.437, 0.804      0.966  0.270, 0.652
+   first converter, low power                  scratch          0.209, 0.373      0.982  0.097, 0.252
+   1.85 pF at the even taps, full rate         scratch          0.283, 0.519      0.974  0.102, 0.244
+   1.85 pF at the even taps, low power         scratch          0.208, 0.360      0.981  0.087, 0.233
+   1.85 pF at every tap, full rate             scratch          0.266, 0.474      0.975  0.087, 0.207
+   1.85 pF at every tap, full rate             ``signoff sim``  0.313, 0.576      0.971  0.103, 0.226
+   1.85 pF at every tap, low power             ``signoff sim``  0.218, 0.399      0.981  0.093, 0.230
+   every tap, loads 18% lower, full rate       ``signoff sim``  0.221, 0.417      0.980  0.080, 0.171
+   every tap, loads 18% lower, low power       ``signoff sim``  0.158, 0.293      0.986  0.070, 0.167
+   ==========================================  ===============  ================  =====  ==================
+
+   The capacitors remove the error that changes sign with the slope, which was largest at thresholds 14 to 18 (up to 0.6 LSB). Every tap now has a 30 by 30 um MIM capacitor (about 33,000 um2 in all), because the odd taps took a further 0.015 LSB rms off. The ladder current, and with it the span at the pins and the reference source impedance, is unchanged.
+
+Dynamic error left as a common gain
+   After the fix, the error grows linearly from the middle of the scale to about 0.4 LSB at thresholds 1 to 3 and 29 to 31, with opposite signs at the two ends and in both slope directions. At the common delay the comparator inputs read 0.980 of the input at full rate and 0.986 in low-power mode (typical, final sizes, schematic). This is the frontend's pole. Near its own crossing each output follows the input late by the pole's delay and low by (w tau)^2/2 of the input, which is a gain. A common gain moves every threshold in proportion, as a larger full scale would, and costs a sine's SNDR only the smaller signal: the sine runs below lose nothing to the ideal quantizer. The post therefore also prints ``common_gain`` and the error with a least-squares common gain taken out (``gain_removed_rms_lsb``, ``gain_removed_worst_lsb``). The rows judge the error without that gain, as the plan defines it, and stay unmet. To read 0.15 LSB rms that way at full rate, the common gain must be about 0.988, which needs about 30% more bandwidth at typical and more at slow_cold. At the same gain that is about 30% more frontend current, some 3 mW, and the converter already takes 13.2 mW of its 15 mW.
+
+Bandwidth of 310 MHz at slow_cold
+   With the tap capacitors, the comparator with the 8/0.5 um input pair, and the AC testbench reading every output, ``signoff sim signoff/teaflash.toml frontend_ac --corner slow_cold`` gave 310 MHz at full rate (358.6 MHz at typical), against at least 350 MHz. Every output was between 310 and 351 MHz, so the output time constant was too long everywhere, not only at the array ends. The loads and the link resistors were lowered by 18% in the same proportion, which keeps the low-power averaging ratio at 2. The replica loop holds the same load drop, so every tail carries 18% more current. The same run then gives 368.4 MHz, a gain of 4.47 and a delay match of 13.7 ps, and ``frontend_dc`` at fast_hot gives the lowest gain, 3.89 (both schematic).
+
+Operating point at every point of the DC sweep
+   In the compatibility mode of the kit, ngspice solves a new operating point with gmin stepping at every point of a DC sweep. With the 31 comparators and correction cells in the deck this took about 2 s a point, and a 181-point sweep took 6.5 minutes. The sweep now takes 20 mV steps from -0.44 to 0.44 V, and the post interpolates each transfer with a monotone cubic. On a tanh transfer sampled at the same steps it reads below 0.003 LSB rms.
+
+Results of the final sizes
+   Every figure below is from ``signoff sim signoff/teaflash.toml BENCH --corner CORNER`` on the schematic (``--schematic`` where the configuration already names the drawn frontend), with every tap capacitor and the 18% lower loads and links. Where two values are given, the first is at full rate and the second in low-power mode.
+
+   =========================================  ===============  ===============  ===============
+   Figure (testbench)                         typical          slow_cold        fast_hot
+   =========================================  ===============  ===============  ===============
+   dynamic error rms, LSB (frontend_tran)     0.221, 0.158     0.294, 0.203     0.160, 0.116
+   dynamic error worst, LSB                   0.417, 0.293     0.528, 0.350     0.333, 0.237
+   common gain                                0.980, 0.986     0.973, 0.982     0.986, 0.990
+   gain removed rms, LSB                      0.080, 0.070     0.106, 0.092     0.067, 0.054
+   gain removed worst, LSB                    0.171, 0.167     0.252, 0.236     0.144, 0.141
+   bandwidth, MHz (frontend_ac)               422.6, 139.1     368.4, 120.6     490.4, 166.5
+   delay match, ps                            13.2             13.7             11.8
+   threshold error, LSB (frontend_dc)         0.050, 0.109     0.034, 0.100     0.064, 0.116
+   threshold INL, LSB                         0.033, 0.071     0.023, 0.066     0.042, 0.075
+   smallest gain                              4.15             4.47             3.89
+   phase margin, degrees (bias_loop)          86.4, 74.8       86.1, 72.0       86.8, 77.0
+   start-up, ns (startup)                     302, 195         419, 318         227, 120
+   SNDR at 200 MS/s, dB (sine)                32.18            31.50            not run
+   ideal SNDR of the same record, dB          30.47            30.36            not run
+   SNDR at 50 MS/s, dB                        31.94            32.25            not run
+   power, mW                                  13.21, 3.72      10.82, 3.06      not run
+   =========================================  ===============  ===============  ===============
+
+Frontend layout
+---------------
+
+The figures below come from ``signoff sim signoff/frontend.toml frontend_alone_ac`` on the netlist that Magic extracts from ``layout/frontend.tcl`` (capacitance only), or with ``--schematic`` on the leaf schematics, unless an entry names a hand run.
+
+One finger of every load switch tied to avdd
+   A 10 um load switch was drawn as one device with two 0.15 um fingers. For gates this short the generator puts the contact of every other finger at the bottom, where the source strips run down to the n-tap, so LVS found 41 pfets with gate, source and drain on avdd. Each switch is now two single-finger halves with their contacts at the top.
+
+Metal3 too close to the compensation capacitor
+   The metal3 strap that joins the bottom plates ran 1.07 um from the MIM layer (capm.11 asks for 1.34 um to unrelated metal3), and the metal3 pad under the top-plate via was 0.2 um2 (met3.6). The strap now runs 3 um from the plates, and the via3 pads are 0.5 um square.
+
+Compensation capacitor larger than the generator allows
+   The schematic's MIM is 41 um x 41 um, and the kit's generator stops at 30 um. Two 29 um squares in parallel are drawn instead (1682 um2 against 1681 um2), and LVS merges them into one device.
+
+Bandwidth measurement that never crossed
+   In a ``foreach k`` loop, ``o$k[0]`` is element 0 of the list variable k, not of the vector ``o15``, so the response was divided by itself and never fell to 0.707. The testbench now names each vector in full.
+
+Bandwidth nearly halved by the wiring
+   With the references held by the bench's own sources and comparator loads, the frontend reaches 364 MHz at typical on the schematic and 210 MHz on the extracted array (115 and 62 MHz in low-power mode). Deleting every extracted wiring capacitor from a copy of the extracted deck gave back 368 MHz, so the devices match and the loss is all wiring (hand runs of that copy at typical). Deleting only the capacitance of the switch nodes of the links (x and y) gave 261 MHz, of the preamplifier outputs 245 MHz, and of the 31 outputs 231 MHz. These nodes carry only a few femtofarads of their own, so 4 to 9 fF of wire on each is a large share. Three other layouts were drawn and taken out again. Metal3 vss shields between all resistor columns turned the coupling between positive and negative nets into capacitance to ground (216 MHz against 219 MHz for the layout kept, both with the earlier, smaller comparator inputs). Moving the link switches above the columns, next to y, put the long wire on x instead (209 against 219 MHz, same comparator). Folding each 3R_int strip in two, so that x and y sit next to their switch, moved the long wire to the outputs and widened the slice to 39.6 um (215 against 210 MHz). In a scratch layout with 3R_int drawn 0.69 um wide and 14.45 um long (the same resistance, which LVS then refused), the extracted array reached 233 MHz. The layout alone cannot recover the loss, so the row stays open until the interpolation network is sized for the wiring.
+
+Comparator offset
+-----------------
+
+Three sizings of the StrongARM were tried against the offset sigma of 4.5 mV. Each was judged first on one mismatch sample (the first fixed seed) in scratch runs of the ``comparator_offset`` deck with only the comparator's sizes changed, so that every variant saw the same random draws, and then by ``signoff sim`` over 10 samples at typical.
+
+Attempt 1, larger lvt input pair and longer latch
+   The input pair moved from nfet_01v8 5/0.4 um to nfet_01v8_lvt 8/0.5 um and the cross-coupled devices from L = 0.15 um to 0.3 um. The sigma over 10 samples rose from 7.61 to 7.91 mV, and the decision time at slow_cold rose from 0.52 to 1.11 ns. The lvt pair of twice the area matched worse than the nfet_01v8 pair, so it was dropped.
+
+Reset pfets as the largest term
+   On the first sample the committed comparator gave 7.32 mV. Reset pfets of 2/0.3 um instead of 0.5/0.15 um gave 5.98 mV, drain resets alone 6.59 mV, and larger inverters in the SR latch 8.82 mV with the lvt pair. The clock releases the four reset pfets at slightly different instants, so their threshold mismatch becomes offset.
+
+Attempt 2, nfet_01v8 input pair of 4 um2, longer latch, larger resets
+   With an nfet_01v8 input pair of 8/0.5 um, cross-coupled devices at L = 0.3 um and reset pfets of 2/0.3 um, the first sample gave 4.09 mV, but the decision at slow_cold took 0.78 ns (``signoff sim ... comparator``).
+
+Attempt 3, short and wide latch
+   The cross-coupled devices went back to L = 0.15 um at twice the width (nfet 6 um, pfet 4 um), which keeps their area and restores their speed, and the clocked tail widened from 6 to 8 um. The first sample gave 3.93 mV, and ``signoff sim signoff/teaflash.toml comparator_offset`` over 10 samples gives 4.26 mV on the schematic, which meets the row. The decision takes 0.51 ns at slow_cold, 0.34 ns at typical and 0.29 ns at fast_hot. Each comparator input now carries an input device of 4 um2 instead of 2 um2.

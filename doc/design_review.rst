@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading the kit's models and by hand calculation, and a second reading of the plan and the specification added cases S1 and S2. Every failing case below was found on paper. The last column names the testbench row (in ``signoff/teaflash.toml`` or the locked limits) that now covers the case.
+The plan was reviewed before any circuit existed, by reading the kit's models and by hand calculation, and a second reading of the plan and the specification added cases S1 and S2. Every failing case from R1 to S2 was found on paper. Cases D1 to D5 were found on the netlists and waveforms of the first converter, by rerunning its sine testbench with the comparator inputs saved, with other inputs and with ideal elements in place of parts of the circuit. Cases P1 to P5 were found by reading the plan that answered them, with hand calculations and short numerical checks on the sine record. The last column names the testbench row (in ``signoff/teaflash.toml`` or the locked limits) that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,48 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
      - serious
      - The full-scale ramp counts a code as produced only where it lies within 1 LSB of that conversion's ideal code, so an inverted converter misses 30 codes.
      - ``function_typical`` and ``function_corners``, and the measurement tests
+   * - D1
+     - Near Nyquist the first converter lost 2.6 to 3.1 dB to an ideal quantizer of the same sampled input, and nothing at 9.4 MHz. The input swing coupled through the gate capacitance of the reference-side input devices into ladder taps of up to 1.2 kOhm, which turned it into a threshold error of up to 0.6 LSB.
+     - serious
+     - Decoupling capacitors on the ladder taps (``ladder`` schematic). Every change and its figures are in the design notes.
+     - ``dynamic_error_rms`` and ``dynamic_error_worst`` (``frontend_tran``, every corner, both modes), ``sndr_200``, ``sndr_200_target`` and ``sndr_loss_200`` (sine testbench, every corner)
+   * - D2
+     - In full-rate mode each interpolation link was mostly a 2 um pfet switch, so the averaging ratio was about 1.1 instead of 2, and the switch hung on the preamplifier output.
+     - serious
+     - Each link is split so that its switch lies between two resistor pieces, off the output and midpoint nodes. The averaging ratio reached in each mode is recorded in the design notes.
+     - ``threshold_inl`` and ``threshold_error`` in both modes, the ``frontend_tran`` rows, the crossings in ``doc/crossings.rst``, and ``dnl`` and ``inl`` on the model (not built yet)
+   * - D3
+     - Loads, links and the OTA divider were res_high_po at widths that the kit neither models nor draws, so the layout could not be drawn as simulated.
+     - serious
+     - Every res_high_po is at 0.35, 0.69, 1.41, 2.85 or 5.73 um, with its length set from a run of the kit's model.
+     - The drawn frontend, whose resistors come from the kit's generators at those widths. LVS does not compare resistor bodies, so the schematic widths are checked by reading the netlists.
+   * - D4
+     - The AC testbench read only outputs 15 to 17, with the input at midscale, so the outputs next to the dummies and every output away from midscale went unmeasured.
+     - minor
+     - The testbench biases each of the 31 outputs at its own threshold and prints the worst bandwidth and gain, the largest delay step between neighbouring outputs and the whole delay spread.
+     - ``frontend_bandwidth``, ``frontend_bandwidth_lowpower``, ``interpolation_delay``
+   * - D5
+     - A 64-conversion record gives an ideal quantizer 30.3 to 31.5 dB depending on where the samples fall, so small differences in SNDR between corners are partly the estimator.
+     - minor
+     - The sine post prints the SNDR of an ideal quantizer of the same sampled input and the loss to it.
+     - ``sndr_loss_200``, and the measurement tests of the sine post
+   * - P1
+     - A dynamic error read as the comparator input over a DC gain counts preamplifier saturation as error, a short record misses the end thresholds, and a limit on the worst error alone passes a uniform 0.25 LSB error that costs 2.4 dB.
+     - serious
+     - The comparator input is mapped back through the inverse of its output's measured DC transfer, the record visits every threshold in both slope directions, and both the rms (0.15 LSB) and the worst (0.35 LSB) are limited.
+     - ``dynamic_error_rms`` and ``dynamic_error_worst``, and the tests of the dynamic error measurement, among them a saturating transfer with no delay that must read zero
+   * - P2
+     - A static bend of 0.25 LSB at the ends, as the threshold error row allowed, makes 53% of 10-sample sets fail the INL limit.
+     - serious
+     - The static threshold INL after an end-point line is limited to 0.1 LSB and the input-referred threshold sigma to 2.0 mV.
+     - ``threshold_inl`` (every corner, both modes) and ``threshold_sigma`` (10 samples at typical)
+   * - P3
+     - A res_high_po link at ratio 2 needs a switch too wide for the bandwidth row.
+     - serious
+     - The 80% rule is dropped. The links are judged by what they protect, with the switches kept off the output and midpoint nodes.
+     - ``threshold_inl`` and the ``frontend_tran`` rows in both modes, the crossings, and ``dnl`` and ``inl`` on the model (not built yet)
+   * - P5
+     - The added rows, samples, faults and the extracted frontend bring CI to about 210 CPU-minutes, too long for a 2-core machine.
+     - serious
+     - CI is budgeted at about 180 CPU-minutes. The clock duty cycle is judged on the bubble testbench and a short midscale deck, every simulation uses the KLU solver, and the DC sweeps use coarser steps.
+     - The CPU-minutes and wall time of the last CI run, recorded in the README

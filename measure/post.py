@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import figures, signals
+from . import figures, offsets, signals
 from .table import MeasureError, column, read_table
 
 
@@ -17,9 +17,15 @@ def sine(table, options):
         raise MeasureError(f"{len(codes)} samples in the record, {options.conversions} asked for")
     chosen = indices[-options.conversions:]
     sndr, sfdr = figures.spectrum_figures(codes[-options.conversions:], options.cycles)
+
+    # quantize the same sampled input ideally
+    ideal = figures.ideal_codes(signals.sampled_inputs(table, edges, chosen))
+    ideal_sndr = figures.spectrum_figures(ideal, options.cycles)[0]
+
     time = column(table, "time")
     power = figures.average_power(time, column(table, "power"), edges[chosen[0]], edges[chosen[-1] + 1])
-    return {"sndr_db": sndr, "sfdr_db": sfdr, "power_mw": power * 1e3, "conversions": options.conversions}
+    return {"sndr_db": sndr, "sfdr_db": sfdr, "ideal_sndr_db": ideal_sndr, "sndr_loss_db": ideal_sndr - sndr,
+            "power_mw": power * 1e3, "conversions": options.conversions}
 
 
 def ramp(table, options):
@@ -42,7 +48,12 @@ def bubble(table, options):
     return {"bubble_failures": int(np.sum(codes != expected)), "words_checked": len(codes)}
 
 
-KINDS = {"sine": sine, "ramp": ramp, "midramp": midramp, "bubble": bubble}
+def offset(values, options):
+    return offsets.offset_figures(values)
+
+
+KINDS = {"sine": sine, "ramp": ramp, "midramp": midramp, "bubble": bubble, "offset": offset}
+READERS = {"offset": offsets.read_offsets}
 
 
 def main(arguments=None):
@@ -55,7 +66,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         print(f"measure: reading {options.data}", file=sys.stderr)
-        results = KINDS[options.kind](read_table(options.data), options)
+        results = KINDS[options.kind](READERS.get(options.kind, read_table)(options.data), options)
     except MeasureError as error:
         print(f"measure: {options.kind}: {error}", file=sys.stderr)
         return 1

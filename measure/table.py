@@ -9,8 +9,8 @@ class MeasureError(Exception):
     """A record that can't give the figure asked for."""
 
 
-def read_table(path):
-    """Columns of a table written by wrdata with wr_singlescale and wr_vecnames, by name."""
+def read_table(path, scale="time"):
+    """Columns of a table written by wrdata with wr_singlescale and wr_vecnames, by name, the first of which is scale."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no data file {path}")
@@ -18,8 +18,8 @@ def read_table(path):
     if len(lines) < 3:
         raise MeasureError(f"{path} has {len(lines)} lines, too few for a record")
     names = lines[0].split()
-    if not names or names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path} does not start with a header of distinct names beginning with time")
+    if not names or names[0] != scale or len(set(names)) != len(names):
+        raise MeasureError(f"{path} does not start with a header of distinct names beginning with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -33,7 +33,7 @@ def read_table(path):
     if not np.all(np.isfinite(values)):
         raise MeasureError(f"{path} holds a value that is not finite")
     if np.any(np.diff(values[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise from row to row")
+        raise MeasureError(f"{path}: {scale} does not rise from row to row")
     return {name: values[:, index] for index, name in enumerate(names)}
 
 

@@ -48,17 +48,17 @@ def strongarm():
     pins = [("dvdd", "inout"), ("vss", "inout"), ("clk", "in"), ("inp", "in"), ("inn", "in"),
             ("set_n", "out"), ("reset_n", "out")]
     devices = [
-        fet("M1", N, "drain_p", "inp", "tail", "vss", 5, 0.4, "input pair, 2 um2 each for 3.5 mV offset sigma"),
-        fet("M2", N, "drain_n", "inn", "tail", "vss", 5, 0.4, "input pair, matched to M1"),
-        fet("M3", N, "tail", "clk", "vss", "vss", 6, 0.15, "clocked tail, strong for fast integration"),
-        fet("M4", N, "set_n", "reset_n", "drain_p", "vss", 3, 0.15, "latch nfet, gm for regeneration"),
-        fet("M5", N, "reset_n", "set_n", "drain_n", "vss", 3, 0.15, "latch nfet, matched to M4"),
-        fet("M6", P, "set_n", "reset_n", "dvdd", "dvdd", 2, 0.15, "latch pfet, restores the high side"),
-        fet("M7", P, "reset_n", "set_n", "dvdd", "dvdd", 2, 0.15, "latch pfet, matched to M6"),
-        fet("M8", P, "set_n", "clk", "dvdd", "dvdd", 0.5, 0.15, "output reset, small to limit load"),
-        fet("M9", P, "reset_n", "clk", "dvdd", "dvdd", 0.5, 0.15, "output reset, matched to M8"),
-        fet("M10", P, "drain_p", "clk", "dvdd", "dvdd", 0.5, 0.15, "drain reset, removes memory of last decision"),
-        fet("M11", P, "drain_n", "clk", "dvdd", "dvdd", 0.5, 0.15, "drain reset, matched to M10"),
+        fet("M1", N, "drain_p", "inp", "tail", "vss", 8, 0.5, "input pair, 4 um2 each, below the lvt mismatch"),
+        fet("M2", N, "drain_n", "inn", "tail", "vss", 8, 0.5, "input pair, matched to M1"),
+        fet("M3", N, "tail", "clk", "vss", "vss", 8, 0.15, "clocked tail, strong for fast integration"),
+        fet("M4", N, "set_n", "reset_n", "drain_p", "vss", 6, 0.15, "latch nfet, wide for matching, short for speed"),
+        fet("M5", N, "reset_n", "set_n", "drain_n", "vss", 6, 0.15, "latch nfet, matched to M4"),
+        fet("M6", P, "set_n", "reset_n", "dvdd", "dvdd", 4, 0.15, "latch pfet, wide for matching"),
+        fet("M7", P, "reset_n", "set_n", "dvdd", "dvdd", 4, 0.15, "latch pfet, matched to M6"),
+        fet("M8", P, "set_n", "clk", "dvdd", "dvdd", 2, 0.3, "output reset, its release skew is offset"),
+        fet("M9", P, "reset_n", "clk", "dvdd", "dvdd", 2, 0.3, "output reset, matched to M8"),
+        fet("M10", P, "drain_p", "clk", "dvdd", "dvdd", 2, 0.3, "drain reset, its release skew is offset"),
+        fet("M11", P, "drain_n", "clk", "dvdd", "dvdd", 2, 0.3, "drain reset, matched to M10"),
     ]
     write(FOLDER + "/strongarm.sch", "StrongARM comparator", pins, devices)
 

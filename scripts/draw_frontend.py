@@ -92,12 +92,16 @@ class Sheet:
 
 
 # device sizes
+# Every res_high_po is at one of the kit's drawn widths, with its length set from a run of the kit's model.
 IN_W, IN_L, IN_NF = 40, 0.4, 2
 TAIL_W, TAIL_L, TAIL_NF = 12, 0.5, 2
-LOAD_W, LOAD_L, LOAD3_L = 1, 12.3, 39.4
+LOAD_W, LOAD_L, LOAD3_L = 1.41, 14.89, 47.28
 SW_W = 10
-INT_L, INT3_L = 2.28, 22.4
+INT_W, INT_END_L, INT3_L = 1.41, 0.851, 26.93
+TAP_W, TAP_END_L, TAP3_L = 2.85, 0.824, 27.22
 INT_SW_W = 2
+DIVIDER_W, DIVIDER_L = 0.69, 31.42
+TAP_CAP_W, TAP_CAP_L = 30, 30
 
 
 def ladder(path):
@@ -107,19 +111,22 @@ def ladder(path):
     nodes = ["vref_bot"] + [f"r{j}" for j in range(1, 38)] + ["vref_top"]
     for j in range(38):
         s.res(f"R{j + 1}", nodes[j + 1], nodes[j], "vss", 5.73, 1.07,
-              "125 Ohm of 4.75k, 5.73 um wide for matching")
+              "133 Ohm of 5.07k, 5.73 um wide for matching")
     s.cap("C1", "vref_top", "vss", 20, 20, "0.8 pF bypass, about 1 ns with the ladder")
-    s.cap("C2", "r19", "vss", 20, 20, "0.8 pF bypass, steadies the replica reference")
     s.cap("C3", "vref_bot", "vss", 20, 20, "0.8 pF bypass, about 1 ns with the ladder")
+    # hold every tap against the input coupled through the reference gates
+    for j in range(1, 38):
+        s.cap(f"C{j + 3}", f"r{j}", "vss", TAP_CAP_W, TAP_CAP_L,
+              "1.85 pF, 30 um square" if j != 19 else "1.85 pF, also steadies the replica reference")
     s.write(path)
 
 
 def load(s, tag, out):
     top = f"top{tag}"
-    s.res(f"R{tag}1", "avdd", top, "vss", LOAD_W, LOAD3_L, "12.9k, 3R opened in low power")
+    s.res(f"R{tag}1", "avdd", top, "vss", LOAD_W, LOAD3_L, "11.17k, 3R opened in low power")
     s.mos(f"M{tag}S", "pfet_01v8", top, "lowpower", "avdd", "avdd", SW_W, 0.15, 1,
           "10 um, 300 Ohm on in series with R")
-    s.res(f"R{tag}2", top, out, "vss", LOAD_W, LOAD_L, "4.28k, the full-rate load with the switch")
+    s.res(f"R{tag}2", top, out, "vss", LOAD_W, LOAD_L, "3.71k, 368 MHz at slow_cold with the comparator load")
 
 
 def preamp(path):
@@ -154,15 +161,16 @@ def replica(path):
     s.write(path)
 
 
-def interp(path, scale):
+def interp(path, width, end_length, switched_length, switch_width, ohms):
     s = Sheet()
     s.ports([("iopin", "avdd"), ("iopin", "vss"), ("ipin", "lowpower"),
              ("iopin", "a"), ("iopin", "b")])
-    w = LOAD_W * scale
-    s.res("R1", "a", "x", "vss", w, INT3_L, "3R_int, low-power link is half the load")
-    s.mos("M1", "pfet_01v8", "x", "lowpower", "a", "avdd", INT_SW_W * scale, 0.15, 1,
-          "narrow to keep the output node light")
-    s.res("R2", "x", "b", "vss", w, INT_L, "R_int, about 4k with the switch on")
+    # keep the switch between two resistor ends, off the output and midpoint nodes
+    s.res("R1", "a", "x", "vss", width, end_length, f"{ohms[0]}, half of R_int")
+    s.res("R2", "x", "y", "vss", width, switched_length, f"{ohms[1]}, 3R_int, ratio 2 in low power")
+    s.mos("M1", "pfet_01v8", "x", "lowpower", "y", "avdd", switch_width, 0.15, 1,
+          "narrow for bandwidth, sets the full-rate ratio")
+    s.res("R3", "y", "b", "vss", width, end_length, f"{ohms[0]}, half of R_int")
     s.write(path)
 
 
@@ -174,7 +182,8 @@ def bias_ota(path):
     chain = ["avdd", "ta", "target", "d1", "d2", "d3", "d4", "vss"]
     for j in range(7):
         top, bottom = chain[j:j + 2]
-        s.res(f"R{j + 1}", top, bottom, "vss", 1, 46, "15k unit, drop is 2/7 of avdd" if j == 0 else "15k unit")
+        s.res(f"R{j + 1}", top, bottom, "vss", DIVIDER_W, DIVIDER_L,
+              "15.3k unit, drop is 2/7 of avdd" if j == 0 else "15.3k unit")
     # five-transistor OTA
     s.mos("M1", "nfet_01v8", "m", "target", "cs", "vss", 3, 3, 1, "strong inversion slews fast, long for gain")
     s.mos("M2", "nfet_01v8", "bias_out", "sense", "cs", "vss", 3, 3, 1, "strong inversion slews fast, long for gain")
@@ -197,6 +206,6 @@ if __name__ == "__main__":
     ladder(f"{out}/ladder.sch")
     preamp(f"{out}/preamp.sch")
     replica(f"{out}/replica.sch")
-    interp(f"{out}/interp.sch", 1)
-    interp(f"{out}/interp_tap.sch", 2)
+    interp(f"{out}/interp.sch", INT_W, INT_END_L, INT3_L, INT_SW_W, ("474 Ohm", "6.48k"))
+    interp(f"{out}/interp_tap.sch", TAP_W, TAP_END_L, TAP3_L, 2 * INT_SW_W, ("237 Ohm", "3.24k"))
     bias_ota(f"{out}/bias_ota.sch")

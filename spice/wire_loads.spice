@@ -1,10 +1,9 @@
 * Estimated wire loads of teaflash
 
-* Kit-free capacitors for wiring that is not drawn, at 0.1 fF/um of assumed length.
+* Kit-free capacitors for wiring that is not drawn, at 0.1 fF/um of assumed length. The input
+* and bias lines inside the frontend come from its extracted layout.
 
-* input and ladder taps across the frontend row
-cwire_vinp vinp vss 40f $ 400 um
-cwire_vinn vinn vss 40f $ 400 um
+* ladder taps up to the frontend pins
 cwire_r2 r2 vss 6f $ 60 um
 cwire_r4 r4 vss 6f $ 60 um
 cwire_r6 r6 vss 6f $ 60 um
@@ -187,4 +186,5 @@ cwire_clk clk vss 5f $ 50 um
 cwire_clk_sample clk_sample vss 45f $ 450 um
 cwire_clk_correct clk_correct vss 45f $ 450 um
 cwire_clk_encode clk_encode vss 15f $ 150 um
-cwire_tail_gate tail_gate vss 40f $ 400 um
+* bias_out and bias_in meet 5 um apart on the frontend's top edge
+cwire_tail_gate tail_gate vss 1f $ 10 um

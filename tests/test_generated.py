@@ -9,7 +9,7 @@ GENERATORS = {
     "draw_frontend.py": ("xschem", ["ladder.sch", "preamp.sch", "replica.sch", "interp.sch", "interp_tap.sch", "bias_ota.sch"]),
     "draw_backend.py": ("xschem", ["strongarm.sch", "sr_latch.sch", "bubble_and3.sch", "clock_driver.sch"]),
     "write_frontend.py": ("", ["spice/frontend.spice"]),
-    "write_frontend_benches.py": ("", ["benches/frontend_dc.sp", "benches/frontend_ac.sp", "benches/bias_loop.sp", "benches/startup.sp"]),
+    "write_frontend_benches.py": ("", ["benches/bias_loop.sp", "benches/startup.sp"]),
     "write_bubble_bench.py": ("", ["benches/bubble.sp"]),
 }
 

@@ -138,6 +138,21 @@ def test_sine_record(tmp_path):
     assert values["conversions"] == 64
 
 
+def test_sine_loss_to_ideal_quantizer(tmp_path):
+    inputs = coherent_sine()
+    ideal = figures.spectrum_figures(quantize(inputs), 31)[0]
+    values = printed(run_post("sine", write_record(tmp_path / "ideal.txt", quantize(inputs), inputs), "--conversions", 64, "--cycles", 31))
+    assert values["ideal_sndr_db"] == pytest.approx(ideal, abs=1e-3)
+    assert values["sndr_loss_db"] == pytest.approx(0, abs=1e-3)
+
+    # a 4-bit converter loses about 6 dB to the 5-bit quantizer
+    coarse = 2 * (quantize(inputs) // 2) + 1
+    values = printed(run_post("sine", write_record(tmp_path / "coarse.txt", coarse, inputs), "--conversions", 64, "--cycles", 31))
+    assert values["ideal_sndr_db"] == pytest.approx(ideal, abs=1e-3)
+    assert values["sndr_loss_db"] == pytest.approx(ideal - figures.spectrum_figures(coarse, 31)[0], abs=1e-3)
+    assert 4.5 < values["sndr_loss_db"] < 7.5
+
+
 def test_ramp_and_midramp_records(tmp_path):
     inputs = np.linspace(-0.41, 0.41, 70)
     path = write_record(tmp_path / "ramp.txt", quantize(inputs), inputs)

@@ -2,7 +2,7 @@
 
 teaflash is a 5-bit, 200 MS/s flash ADC for the baseband receiver of a SKY130 radio. It converts a 0.8 Vpp differential input centred on a 1.1 V common mode, and a static pin (`lowpower`) selects a 50 MS/s mode that scales the frontend bias currents by a quarter. It runs from 1.7 to 1.9 V over -40 to 85 C. The clock and the two ladder ends come from outside.
 
-A res_high_po ladder sets the references of twenty resistive-load preamplifiers with nfet_01v8_lvt input pairs, whose tails come from a replica bias loop around a five-transistor OTA. A switched 2x resistive interpolation network with two dummy preamplifiers at each end gives 31 differential outputs to StrongARM comparators with latches. Each thermometer position then drives a clocked 3-input AND cell, t(k-1)·t(k)·not t(k+1), at transistor level. This cell removes single bubbles and resynchronizes the one-hot word, in place of separate gates and flip-flops. A synthesised encoder (sky130_fd_sc_hd) turns the one-hot word into Gray code, registers it, and registers the binary code one cycle later.
+A res_high_po ladder, with a MIM capacitor on every tap against reference feedthrough, sets the references of twenty resistive-load preamplifiers with nfet_01v8_lvt input pairs, whose tails come from a replica bias loop around a five-transistor OTA. A switched 2x resistive interpolation network with two dummy preamplifiers at each end gives 31 differential outputs to StrongARM comparators with latches. Each thermometer position then drives a clocked 3-input AND cell, t(k-1)·t(k)·not t(k+1), at transistor level. This cell removes single bubbles and resynchronizes the one-hot word, in place of separate gates and flip-flops. A synthesised encoder (sky130_fd_sc_hd) turns the one-hot word into Gray code, registers it, and registers the binary code one cycle later.
 
 ```
  vinp, vinn ───────────────────────────────┐
@@ -21,7 +21,7 @@ A res_high_po ladder sets the references of twenty resistive-load preamplifiers 
 |---|---|---|
 | vinp, vinn | analog input | 0.8 Vpp differential, 1.1 V common mode |
 | vref_top, vref_bot | analog input | ladder ends at the pins, 1.3375 V and 0.8625 V, from sources of 10 Ohm or less |
-| clk | input | sample clock, 200 MHz (50 MHz in low-power mode), CMOS levels, 50% high time (45% and 55% are not simulated yet) |
+| clk | input | sample clock, 200 MHz (50 MHz in low-power mode), CMOS levels, 45 to 55% high time |
 | lowpower | input | static, high selects the 50 MS/s mode |
 | rst_n | input | asynchronous encoder reset, active low |
 | code[4:0] | output | binary code, two cycles after the sampling edge |
@@ -57,14 +57,39 @@ The SNDR at 200 MS/s has little margin at slow_cold (0.24 dB). The errors of tha
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys, Python 3 with NumPy and pytest, and the project's sign-off command `signoff`, which the project uses to judge every figure and does not build. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the project's sign-off command `signoff`, which the project uses to judge every figure and does not build. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 ```
 make sim     # build, then the sine testbench at typical (SNDR, SFDR, power)
-make test    # build, the unit tests, then signoff run on signoff/teaflash.toml
+make test    # build, the unit tests, then signoff run on signoff/frontend.toml and signoff/teaflash.toml
 ```
 
-`make` builds the leaf netlists from the xschem schematics in `xschem/`, and maps `rtl/encoder.sv` to kit cells and a SPICE subcircuit. The levels above the leaf cells are hand-written SPICE in `spice/`. `make generate` rewrites the schematics and the generated testbenches from the scripts that drew them, and a unit test holds the committed files to those scripts.
+`make` builds the leaf netlists from the xschem schematics in `xschem/`, maps `rtl/encoder.sv` to kit cells and a SPICE subcircuit, and draws the frontend layout. The levels above the leaf cells are hand-written SPICE in `spice/`. `make generate` rewrites the schematics and the generated testbenches from the scripts that drew them, and a unit test holds the committed files to those scripts.
+
+Three targets run outside CI and record their results in `doc/`:
+
+```
+make crossings       # each block's shortest testbench at the crossings of the supply, temperature and process ranges
+make mismatch-sine   # the whole-converter sine at typical on two fixed-seed mismatch samples
+make layout-picture  # the frontend layout picture of this page
+```
+
+## Frontend layout
+
+![Frontend layout](doc/frontend_layout.png)
+
+`make layout` draws the frontend with Magic from `layout/frontend.tcl`, using the kit's device generators, and writes `build/layout/frontend.gds`. `make layout-picture` renders the picture above from it. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. Each slice holds its tails and its two input pairs as ABBA rows between dummies, the load and interpolation switches in one n-well row, and the load, link and tap resistors as interleaved res_high_po columns. The sizes are a table at the top of the script, so they follow the leaf schematics by hand.
+
+| Pins | Edge and layer | Position from the cell's lower-left corner |
+|---|---|---|
+| outp1 to outp31, outn1 to outn31 | top, metal3 | outp(k) at 11.1 k + 47.625 um, outn(k) 1.85 um to its right |
+| r0 to r38 (even) | bottom, metal3 | two per slice, 1 um in from each slice edge (the level above joins the two pieces of each tap) |
+| r19 | bottom, metal3 | 449.15 um |
+| bias_out, bias_in | top, metal3 | 479.0 um and 484.35 um |
+| vinp, vinn, lowpower | left, metal2 | 22.6, 36.1 and 46.1 um up |
+| vss, avdd | left, metal3 | straps 0.65 and 1.65 um in |
+
+`signoff run signoff/frontend.toml` checks the drawn cell on its own with DRC in both decks, LVS against `spice/frontend.spice`, and the bandwidth of the extracted array in `benches/frontend_alone_ac.sp`, with the references held by the testbench's own sources. That run gives a cell of 527.5 um x 130.6 um (68,902 um2) with 4.15 pF of extracted wiring capacitance, clean DRC and a matching LVS. The extracted bandwidth is 210 MHz at typical, 184 MHz at slow_cold and 241 MHz at fast_hot, against 350 MHz required and 364 MHz on the schematic at typical. The loss is wiring on the interpolation network (see the design notes), so that row is open.
 
 ## Testbench cost
 
@@ -82,4 +107,4 @@ The longest run (the low-power sine) took 12.7 minutes of wall time on one threa
 
 ## Documents
 
-The design review and its fixes are in `doc/design_review.rst`, and the failures met while the converter was built are in `doc/design_notes.rst`.
+The design review and its fixes are in `doc/design_review.rst`, and the failures met while the converter was built, with every recorded attempt, are in `doc/design_notes.rst`. The runs at the corner crossings are in `doc/crossings.rst`, and the whole-converter sine on mismatch samples in `doc/mismatch.rst`.
