@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a design failure met while the first working converter was built, with its cause and the fix. Every figure comes from the schematic netlists, simulated by ``signoff sim`` or, where the entry names a scratch or hand run, by ngspice directly.
+Each entry records a design failure met while the converter was built, with its cause and the fix. Every figure comes from the schematic netlists unless the entry says that it comes from the extracted frontend, simulated by ``signoff sim`` or, where the entry names a scratch or hand run, by ngspice directly.
 
 Frontend
 --------
@@ -61,7 +61,10 @@ Whole converter
 ---------------
 
 SNDR at typical fell from 30.3 dB to 27.8 dB
-   The first whole-converter sine run at typical, made before the last frontend changes (higher tail current, 40/0.4 um inputs, narrower interpolation switches), gave 30.3 dB and 9.45 mW. With the final frontend it gives 27.8 dB and 10.8 mW. The errors lie on the steep parts of the sine, so the loss is dynamic, but which of these changes caused it has not been isolated yet. The row still holds at every corner, with 0.24 dB of margin at slow_cold.
+   The first whole-converter sine run at typical, made before the last frontend changes (higher tail current, 40/0.4 um inputs, narrower interpolation switches), gave 30.3 dB and 9.45 mW. With the final frontend it gives 27.8 dB and 10.8 mW. The errors lie on the steep parts of the sine, so the loss is dynamic. The row still held at every corner, with 0.24 dB of margin at slow_cold. The loss was later traced to reference feedthrough into the ladder taps and removed by the tap capacitors (section on the ladder and frontend dynamic error).
+
+SNDR with the extracted frontend
+   With the tap capacitors, the final sizes and the drawn frontend, the CI run gives 31.1, 30.6 and 31.6 dB at 200 MS/s (typical, slow_cold, fast_hot) and 31.6 dB at 50 MS/s, against an ideal quantizer of the same records at 30.8 and 30.4 dB. The frontend's bandwidth, delay-match and dynamic-error rows miss on the extracted array (section on the frontend layout), yet the sine loses at most 0.17 dB to the ideal quantizer, because most of what those rows read is a delay and a gain common to every threshold. Power at fast_hot is 16.4 mW at 200 MS/s, above the 15 mW that the specification states at typical, because the replica loop holds the load drop at 2/7 of avdd across load resistors that are low at that corner, and the clocked logic's power grows with the square of the supply.
 
 Low-power sine run longer than 15 CPU-minutes
    The transient step of 50 ps also capped the largest time step, so the 1.42 us record at 50 MS/s needed over 28,000 steps and had not finished after 25 minutes, when it was stopped. The transient step, and with it the largest time step, is now a fiftieth of the clock period, which brought a 15-conversion low-power hand run from 201 to 161 CPU-seconds. The whole low-power record then ran in 761 s in CI.
@@ -204,7 +207,7 @@ Bandwidth measurement that never crossed
    In a ``foreach k`` loop, ``o$k[0]`` is element 0 of the list variable k, not of the vector ``o15``, so the response was divided by itself and never fell to 0.707. The testbench now names each vector in full.
 
 Bandwidth nearly halved by the wiring
-   With the references held by the bench's own sources and comparator loads, the frontend reaches 364 MHz at typical on the schematic and 210 MHz on the extracted array (115 and 62 MHz in low-power mode). Deleting every extracted wiring capacitor from a copy of the extracted deck gave back 368 MHz, so the devices match and the loss is all wiring (hand runs of that copy at typical). Deleting only the capacitance of the switch nodes of the links (x and y) gave 261 MHz, of the preamplifier outputs 245 MHz, and of the 31 outputs 231 MHz. These nodes carry only a few femtofarads of their own, so 4 to 9 fF of wire on each is a large share. Three other layouts were drawn and taken out again. Metal3 vss shields between all resistor columns turned the coupling between positive and negative nets into capacitance to ground (216 MHz against 219 MHz for the layout kept, both with the earlier, smaller comparator inputs). Moving the link switches above the columns, next to y, put the long wire on x instead (209 against 219 MHz, same comparator). Folding each 3R_int strip in two, so that x and y sit next to their switch, moved the long wire to the outputs and widened the slice to 39.6 um (215 against 210 MHz). In a scratch layout with 3R_int drawn 0.69 um wide and 14.45 um long (the same resistance, which LVS then refused), the extracted array reached 233 MHz. The layout alone cannot recover the loss, so the row stays open until the interpolation network is sized for the wiring.
+   With the references held by the bench's own sources and comparator loads, the frontend reaches 364 MHz at typical on the schematic and 210 MHz on the extracted array (115 and 62 MHz in low-power mode). Deleting every extracted wiring capacitor from a copy of the extracted deck gave back 368 MHz, so the devices match and the loss is all wiring (hand runs of that copy at typical). Deleting only the capacitance of the switch nodes of the links (x and y) gave 261 MHz, of the preamplifier outputs 245 MHz, and of the 31 outputs 231 MHz. These nodes carry only a few femtofarads of their own, so 4 to 9 fF of wire on each is a large share. Three other layouts were drawn and taken out again. Metal3 vss shields between all resistor columns turned the coupling between positive and negative nets into capacitance to ground (216 MHz against 219 MHz for the layout kept, both with the earlier, smaller comparator inputs). Moving the link switches above the columns, next to y, put the long wire on x instead (209 against 219 MHz, same comparator). Folding each 3R_int strip in two, so that x and y sit next to their switch, moved the long wire to the outputs and widened the slice to 39.6 um (215 against 210 MHz). In a scratch layout with 3R_int drawn 0.69 um wide and 14.45 um long (the same resistance, which LVS then refused), the extracted array reached 233 MHz. The layout alone cannot recover the loss, so the row stays open until the interpolation network is sized for the wiring. With the final sizes (loads and links 18% lower) the CI run of ``signoff/frontend.toml`` gives 221 to 287 MHz over the corners on the extracted array, and ``frontend_ac`` in the converter's configuration 217 to 283 MHz at full rate and 67 to 86 MHz in low-power mode, with delay steps of 32 to 42 ps between neighbouring outputs.
 
 Comparator offset
 -----------------

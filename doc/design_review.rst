@@ -70,7 +70,7 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
    * - D1
      - Near Nyquist the first converter lost 2.6 to 3.1 dB to an ideal quantizer of the same sampled input, and nothing at 9.4 MHz. The input swing coupled through the gate capacitance of the reference-side input devices into ladder taps of up to 1.2 kOhm, which turned it into a threshold error of up to 0.6 LSB.
      - serious
-     - Decoupling capacitors on the ladder taps (``ladder`` schematic). Every change and its figures are in the design notes.
+     - A 1.85 pF MIM capacitor (30 by 30 um) on every ladder tap, with the ladder current, span and reference source impedance unchanged. Every attempt and its figures are in the design notes.
      - ``dynamic_error_rms`` and ``dynamic_error_worst`` (``frontend_tran``, every corner, both modes), ``sndr_200``, ``sndr_200_target`` and ``sndr_loss_200`` (sine testbench, every corner)
    * - D2
      - In full-rate mode each interpolation link was mostly a 2 um pfet switch, so the averaging ratio was about 1.1 instead of 2, and the switch hung on the preamplifier output.

@@ -29,31 +29,44 @@ A res_high_po ladder, with a MIM capacitor on every tap against reference feedth
 | dvdd | supply | 1.7 to 1.9 V, comparators, correction cells, clock driver, encoder |
 | vss | ground | common ground |
 
-The code of the sample taken at rising edge n of clk is valid from shortly after edge n + 2 until edge n + 3. After a change of `lowpower`, or at power-up, the bias loop needs its start-up time (row `bias_startup`) before codes are valid.
+The code of the sample taken at rising edge n of clk is valid from shortly after edge n + 2 until edge n + 3. At power-up the bias loop needs its start-up time (row `bias_startup`, at most 444 ns in the CI run) before codes are valid. After a change of `lowpower` the tail line settles to 1% within 131 ns (rows `mode_change_to_lowpower` and `mode_change_to_fullrate`).
 
 ## Results
 
-Every figure below comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design (its table is `build/signoff/teaflash/spec/table.md`), on the schematic netlists: transistors with estimated wire loads, no extracted layout. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. The rows of the real-number model and the encoder flow are not built yet and are listed in `signoff/pending`.
+Every figure below comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design (its tables are `build/signoff/teaflash/spec/table.md` and `build/signoff/frontend/spec/table.md`). Every testbench that contains the frontend (sine, ramp, midramp, midscale, mode_change, bias_loop, startup, frontend_dc, frontend_ac and frontend_tran) simulates its netlist extracted from the drawn layout, with capacitance only. The ladder, comparators, correction cells, clock driver and encoder are simulated from their schematics with estimated wire loads, and so are the replica and OTA in bias_headroom. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. Two values in a cell are full rate and low power. Rows marked open are listed, with their reasons, in `signoff/pending`, and so are the rows of the real-number model and the encoder flow, which are not built yet.
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| SNDR at 200 MS/s, 96.9 MHz input at -0.5 dBFS | at least 27 dB | 27.8 dB | 27.2 dB | 28.1 dB | sine |
-| SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.5 dB | | | sine |
-| Power at 200 MS/s, ladder and encoder included | at most 15 mW | 10.8 mW | | | sine |
-| Power at 50 MS/s, low-power mode | at most 4 mW | 3.04 mW | | | sine |
+| SNDR at 200 MS/s, 96.9 MHz input at -0.5 dBFS | at least 27 dB | 31.1 dB | 30.6 dB | 31.6 dB | sine |
+| SNDR at 200 MS/s, margin for mismatch | at least 29 dB | 31.1 dB | 30.6 dB | 31.6 dB | sine |
+| Loss to an ideal quantizer of the same sampled input | at most 1 dB | -0.32 dB | 0.17 dB | -0.77 dB | sine |
+| SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.6 dB | | | sine |
+| Power at 200 MS/s, ladder and encoder included | at most 15 mW | 13.3 mW | | | sine |
+| Power at 50 MS/s, low-power mode | at most 4 mW | 3.71 mW | | | sine |
 | Codes never produced within 1 LSB of the ideal code, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
 | Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 0 | midramp |
+| Code error half an LSB either side of threshold 16, 45% and 55% clock high time | 0 | 0, 0 | 0, 0 | 0, 0 | midscale |
 | Ladder span at the pins, 10 Ohm sources | 472.6 to 477.4 mV | 473.1 mV | 473.3 mV | 472.9 mV | sine |
 | Miscorrected words, a single bubble at every position | 0 | 0 of 37 | 0 of 37 | 0 of 37 | bubble |
-| Bias loop phase margin, full rate and low power | at least 60 degrees | 85.4, 72.0 | 84.7, 68.8 | 86.0, 74.6 | bias_loop |
-| Bias start-up to 1%, full rate and low power | at most 1000 ns | 286, 186 ns | 403, 312 ns | 211, 109 ns | startup |
-| Threshold error before mismatch, worst mode | at most 0.25 LSB | 0.11 LSB | 0.10 LSB | 0.11 LSB | frontend_dc |
-| Frontend bandwidth, full rate | at least 350 MHz | 455 MHz | 404 MHz | 519 MHz | frontend_ac |
-| Frontend bandwidth, low power | at least 90 MHz | 151 MHz | 133 MHz | 178 MHz | frontend_ac |
-| Comparator decision, 1 mV input | at most 0.6 ns | 0.33 ns | 0.52 ns | 0.27 ns | comparator |
+| The same at 45% and 55% clock high time | 0 | 0, 0 | 0, 0 | 0, 0 | bubble |
+| Bias loop phase margin | at least 60 degrees | 86.4, 74.1 | 86.3, 71.4 | 86.9, 76.4 | bias_loop |
+| Bias start-up to 1% | at most 1000 ns | 319, 200 ns | 444, 333 ns | 240, 119 ns | startup |
+| Tail settling after lowpower rises, falls | at most 1000 ns | 95, 126 ns | 96, 114 ns | 92, 131 ns | mode_change |
+| Replica load drop error | at most 2% | 0.36, 0.42% | 0.55, 0.27% | 0.39, 0.90% | bias_loop |
+| OTA output device out of triode | at least 50 mV | 109, 361 mV | 55, 281 mV | 149, 133 mV | bias_headroom |
+| Threshold error before mismatch | at most 0.25 LSB | 0.053, 0.109 | 0.035, 0.100 | 0.068, 0.116 | frontend_dc |
+| Static threshold INL, end-point line | at most 0.1 LSB | 0.035, 0.071 | 0.024, 0.066 | 0.045, 0.075 | frontend_dc |
+| Threshold error rms, mean of 10 mismatch samples | at most 2.0 mV | 1.58 mV | | | frontend_dc |
+| Smallest frontend gain at a threshold | at least 3.5 | 4.15, 4.68 | 4.47, 5.01 | 3.89, 4.41 | frontend_dc |
+| Frontend bandwidth, worst output (open) | at least 350, 90 MHz | 247, 74.7 MHz | 217, 67.0 MHz | 283, 86.2 MHz | frontend_ac |
+| Delay step between direct and interpolated outputs (open) | at most 20 ps | 36.3 ps | 42.5 ps | 31.6 ps | frontend_ac |
+| Dynamic threshold error rms (open) | at most 0.15 LSB | 0.567, 0.422 | 0.680, 0.495 | 0.448, 0.338 | frontend_tran |
+| Dynamic threshold error, worst (open) | at most 0.35 LSB | 1.01, 0.731 | 1.24, 0.867 | 0.784, 0.580 | frontend_tran |
+| Comparator decision, 1 mV input | at most 0.6 ns | 0.34 ns | 0.51 ns | 0.29 ns | comparator |
+| Comparator offset sigma, mean of 10 mismatch samples | at most 4.5 mV | 4.26 mV | | | comparator_offset |
 | Encoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | encoder_bench (RTL in Icarus) |
 
-The SNDR at 200 MS/s has little margin at slow_cold (0.24 dB). The errors of that record lie on the steep parts of the sine, so the loss is dynamic rather than in the static thresholds (frontend_dc). Its cause is not isolated yet.
+With 10 mismatch samples the worst threshold error of ladder and frontend is 0.194 LSB and the worst threshold INL 0.233 LSB, comparators not included (stretch rows of frontend_dc). The SNDR rows hold with margin on the extracted frontend, but the frontend's own bandwidth, delay-match and dynamic-error rows do not. The wiring of the drawn interpolation network adds about as much capacitance as its devices, so the extracted array reaches about 60% of the schematic's bandwidth (368 to 490 MHz on the schematic). The dynamic threshold error, as defined, also counts the frontend's gain droop at the input frequency, which costs a sine almost nothing. With a least-squares common gain taken out it is 0.103 to 0.206 LSB rms on the extracted frontend. The design notes give every attempt and its figures.
 
 ## Using it
 
@@ -89,21 +102,23 @@ make layout-picture  # the frontend layout picture of this page
 | vinp, vinn, lowpower | left, metal2 | 22.6, 36.1 and 46.1 um up |
 | vss, avdd | left, metal3 | straps 0.65 and 1.65 um in |
 
-`signoff run signoff/frontend.toml` checks the drawn cell on its own with DRC in both decks, LVS against `spice/frontend.spice`, and the bandwidth of the extracted array in `benches/frontend_alone_ac.sp`, with the references held by the testbench's own sources. That run gives a cell of 527.5 um x 130.6 um (68,902 um2) with 4.15 pF of extracted wiring capacitance, clean DRC and a matching LVS. The extracted bandwidth is 210 MHz at typical, 184 MHz at slow_cold and 241 MHz at fast_hot, against 350 MHz required and 364 MHz on the schematic at typical. The loss is wiring on the interpolation network (see the design notes), so that row is open.
+`signoff run signoff/frontend.toml` checks the drawn cell on its own with DRC in both decks, LVS against `spice/frontend.spice`, and the bandwidth of the extracted array in `benches/frontend_alone_ac.sp`, with the references held by the testbench's own sources. The planted layout fault (`tests/faults/frontend_quad_source_open.patch`, a source strip left unconnected in every input quad) must fail its LVS. In the CI run of the results above the cell is 62,767 um2 with 4.08 pF of extracted wiring capacitance, DRC is clean, LVS matches and the fault is caught. The extracted bandwidth is 221 to 287 MHz over the corners, against 350 MHz, so that row is open (see the design notes).
 
 ## Testbench cost
 
-Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point. The record lengths were chosen from the seconds a conversion below, which are the run times of the CI run above (eight runs side by side on eight cores). The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency.
+Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point, with the KLU solver. The seconds below are the run times of the CI run above (eight runs side by side on eight cores), with the frontend extracted. The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency.
 
 | Testbench | Record | Conversions simulated | Seconds (typical, slow_cold, fast_hot) | Seconds a conversion |
 |---|---|---|---|---|
-| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 660, 660, 680 | 9.3 to 9.6 |
-| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 761 (typical only) | 10.7 |
-| ramp | 70 conversions, 2.1 a code | 77 | 611, 561, 578 | 7.3 to 7.9 |
-| midramp | 64 conversions over 1 LSB | 71 | 560, 511, 577 | 7.2 to 8.1 |
-| bubble (comparators, correction, encoder) | 37 judged words | 42 | 197, 192, 185 | 4.4 to 4.7 |
+| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 437, 504, 423 | 6.0 to 7.1 |
+| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 476 (typical only) | 6.7 |
+| ramp | 70 conversions, 2.1 a code | 77 | 432, 458, 405 | 5.3 to 5.9 |
+| midramp | 64 conversions over 1 LSB | 71 | 387, 408, 384 | 5.4 to 5.7 |
+| midscale, each duty cycle | 12 conversions, half an LSB either side of threshold 16 | 19 | 110 to 118 | 5.8 to 6.2 |
+| bubble (comparators, correction, encoder), each duty cycle | 37 judged words | 42 | 103 to 130 | 2.5 to 3.1 |
+| frontend_tran (ladder, frontend, comparators), full rate and low power | DC sweep, then 48 conversions, 23 cycles | 51 | 316 and 396, 371 and 444, 293 and 372 | 5.7 to 8.7 with the sweep |
 
-The longest run (the low-power sine) took 12.7 minutes of wall time on one thread with no other load on its core, within the 15 CPU-minutes allowed for one run, and the whole CI run took 1328 s (22 minutes) on eight cores, of which `signoff run` spent 1140 s in the rows and 182 s in the planted faults. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
+Of the shorter testbenches, each frontend_dc run took 45 to 130 s (16 runs, 10 of them mismatch samples), because the kit's compatibility mode solves a new operating point at every point of a DC sweep, and each comparator_offset sample 30 to 48 s. The runs of `signoff/teaflash.toml` added up to about 180 CPU-minutes, 175 in the rows and 5 in the planted faults. Of these the sine, ramp and midramp took 72, midscale 11, frontend_tran 37, bubble 17 and frontend_dc 19. The runs of `signoff/frontend.toml` took about 2 CPU-minutes. The whole CI run took 1755 s (29 minutes) on eight cores. The longest run (the sine at slow_cold) took 8.4 minutes, within the 15 CPU-minutes allowed for one run. On a machine of two cores the same work needs about 90 minutes, within CI's limit of 120 minutes but with little room, so a testbench added later must be paid for by a shorter one. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
 
 ## Documents
 
