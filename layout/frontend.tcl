@@ -305,6 +305,23 @@ proc mos_centres {x0} {
     return $centres
 }
 
+# Draw one input quad, ABBA between dummies. drains and gates give the track of each role.
+proc quad {mx y_top y_tap source drains gates} {
+    global in_w in_l
+    set lvt sky130_fd_pr__nfet_01v8_lvt
+    foreach x $mx role {d a b b a d} {
+        if {$role eq "d"} {
+            dummy $lvt $in_w $in_l 2 $x $y_top $y_tap
+            continue
+        }
+        mos $lvt $in_w $in_l 2 $x $y_top
+        via1 [strip $x $in_l 2 0] $source
+        via1 [strip $x $in_l 2 2] $source
+        via1 [strip $x $in_l 2 1] [dict get $drains $role]
+        gate $x $y_top [dict get $gates $role]
+    }
+}
+
 # Draw one slice. kind is preamp or replica. The replica uses pair A's quad for its two input devices,
 # fills quad B with dummies, and keeps only the positive load.
 proc slice {p x0 kind} {
@@ -351,24 +368,10 @@ proc slice {p x0 kind} {
 
     # quad A: vinp against refp, ABBA between dummies
     set y_bottom [expr {$y_quad_a - $in_w}]
-    foreach x $mx role {d a b b a d} {
-        if {$role eq "d"} {
-            dummy $lvt $in_w $in_l 2 $x $y_quad_a $y_tap1
-            continue
-        }
-        mos $lvt $in_w $in_l 2 $x $y_quad_a
-        via1 [strip $x $in_l 2 0] $t_qa_sa
-        via1 [strip $x $in_l 2 2] $t_qa_sa
-        if {$kind eq "replica"} {
-            via1 [strip $x $in_l 2 1] $t_qa_dp
-            gate $x $y_quad_a $t_refp
-        } elseif {$role eq "a"} {
-            via1 [strip $x $in_l 2 1] $t_qa_dn
-            gate $x $y_quad_a $t_vinp
-        } else {
-            via1 [strip $x $in_l 2 1] $t_qa_dp
-            gate $x $y_quad_a $t_refp
-        }
+    if {$kind eq "replica"} {
+        quad $mx $y_quad_a $y_tap1 $t_qa_sa [list a $t_qa_dp b $t_qa_dp] [list a $t_refp b $t_refp]
+    } else {
+        quad $mx $y_quad_a $y_tap1 $t_qa_sa [list a $t_qa_dn b $t_qa_dp] [list a $t_vinp b $t_refp]
     }
     hwire metal2 $t_qa_sa $x_sa [strip [lindex $mx 4] $in_l 2 2]
     if {$kind eq "preamp"} {
@@ -382,22 +385,7 @@ proc slice {p x0 kind} {
 
     # quad B: vinn against refn
     if {$kind eq "preamp"} {
-        foreach x $mx role {d a b b a d} {
-            if {$role eq "d"} {
-                dummy $lvt $in_w $in_l 2 $x $y_quad_b $y_tap2
-                continue
-            }
-            mos $lvt $in_w $in_l 2 $x $y_quad_b
-            via1 [strip $x $in_l 2 0] $t_qb_sb
-            via1 [strip $x $in_l 2 2] $t_qb_sb
-            if {$role eq "a"} {
-                via1 [strip $x $in_l 2 1] $t_qb_dp
-                gate $x $y_quad_b $t_vinn
-            } else {
-                via1 [strip $x $in_l 2 1] $t_qb_dn
-                gate $x $y_quad_b $t_refn
-            }
-        }
+        quad $mx $y_quad_b $y_tap2 $t_qb_sb [list a $t_qb_dp b $t_qb_dn] [list a $t_vinn b $t_refn]
         hwire metal2 $t_qb_sb [strip [lindex $mx 1] $in_l 2 0] $x_sb
         hwire metal2 $t_qb_dp [lindex $mx 1] [lindex $mx 4]
         hwire metal2 $t_qb_dn [lindex $mx 2] $x_dn
