@@ -187,9 +187,9 @@ proc down {x y_bottom y_tap} {
     rect metal1 [expr {$x - 0.115}] $y_tap [expr {$x + 0.115}] [expr {$y_bottom + 0.2}]
 }
 
-proc ptap {x1 x2 y} {
-    rect psd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect psc [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
+proc tap {diffusion contact x1 x2 y} {
+    rect $diffusion $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
     rect li [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
     rect mcon [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
     rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.18}] [expr {$x2 - 0.05}] [expr {$y + 0.18}]
@@ -199,17 +199,9 @@ proc ptap {x1 x2 y} {
     }
 }
 
-proc ntap {x1 x2 y} {
-    rect nsd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect nsc [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
-    rect li [expr {$x1 + 0.05}] [expr {$y - 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.15}]
-    rect mcon [expr {$x1 + 0.1}] [expr {$y - 0.1}] [expr {$x2 - 0.1}] [expr {$y + 0.1}]
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y - 0.18}] [expr {$x2 - 0.05}] [expr {$y + 0.18}]
-    hwire metal2 $y [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]
-    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.4} {set x [expr {$x + 2.8}]} {
-        via1 $x $y
-    }
-}
+proc ptap {x1 x2 y} { tap psd psc $x1 $x2 $y }
+
+proc ntap {x1 x2 y} { tap nsd nsc $x1 $x2 $y }
 
 # high-resistance poly strip, bottom end at y, returns the top end
 proc res {w l x y} {
