@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from . import signals
 from .figures import LSB, THRESHOLDS
 from .table import MeasureError, column, read_table
 
@@ -75,17 +76,6 @@ class Inverse:
         return monotone_cubic(self.outputs, self.inputs, values)
 
 
-def rising_instants(time, clock, level=CLOCK_LEVEL):
-    swing = np.ptp(clock)
-    if swing < 0.5:
-        raise MeasureError(f"the comparator clock swings {swing:.3g} V, less than 0.5 V")
-    crossing = clock.min() + level * swing
-    above = clock >= crossing
-    starts = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (crossing - clock[starts]) / (clock[starts + 1] - clock[starts])
-    return time[starts] + fraction * (time[starts + 1] - time[starts])
-
-
 def worst(errors):
     """Largest magnitude of the errors."""
     errors = np.asarray(errors, dtype=float)
@@ -116,7 +106,7 @@ def dynamic_error(transfer, record, skip=0, outputs=OUTPUTS):
 
     # sample every comparator input just before its clock edge
     time, inputs = column(record, "time"), column(record, "vin")
-    instants = rising_instants(time, column(record, "clock"))
+    instants = signals.rising_edges(time, column(record, "clock"), share=CLOCK_LEVEL)
     if len(instants) < 2:
         raise MeasureError(f"{len(instants)} comparator clock edges, too few to find the period")
     period = float(np.median(np.diff(instants)))

@@ -14,11 +14,11 @@ def middle(values):
     return (np.max(values) + np.min(values)) / 2
 
 
-def rising_edges(time, clock, least_swing=0.5):
-    """Times at which the clock rises through the middle of its swing, interpolated."""
+def rising_edges(time, clock, least_swing=0.5, share=0.5):
+    """Times at which the clock rises through a share of its swing (the middle by default), interpolated."""
     if np.ptp(clock) < least_swing:
         raise MeasureError(f"the clock swings {np.ptp(clock):.3g} V, less than {least_swing} V")
-    level = middle(clock)
+    level = np.min(clock) + share * np.ptp(clock)
     above = clock >= level
     starts = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (level - clock[starts]) / (clock[starts + 1] - clock[starts])

@@ -120,6 +120,13 @@ def test_rising_edges_not_falling():
     assert signals.rising_edges(time, clock) == pytest.approx([5e-9, 10e-9, 15e-9, 20e-9], abs=2e-11)
 
 
+def test_rising_edges_at_a_tenth_of_the_swing():
+    time = np.linspace(0, 20e-9, 20001)
+    clock = 1.8 * np.clip((time % 5e-9) / 1e-9, 0, 1) * ((time % 5e-9) < 2.5e-9)
+    assert signals.rising_edges(time, clock, share=0.1) == pytest.approx([0.1e-9, 5.1e-9, 10.1e-9, 15.1e-9], abs=2e-12)
+    assert signals.rising_edges(time, clock) == pytest.approx([0.5e-9, 5.5e-9, 10.5e-9, 15.5e-9], abs=2e-12)
+
+
 def test_record_codes_come_back_in_order(tmp_path):
     codes = np.array([3, 9, 27, 0, 31, 16, 15, 1])
     path = write_record(tmp_path / "record.txt", codes)
