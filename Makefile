@@ -11,7 +11,7 @@ SIGNOFF_CONFIG := signoff/teaflash.toml
 PYTHON ?= python3
 CROSSINGS := slow_hot_low,fast_hot_low,fast_cold_high,slow_passives_low,fast_passives_high
 
-.PHONY: all netlists encoder generate sim test crossings mismatch-sine clean
+.PHONY: all netlists encoder sim test crossings mismatch-sine clean
 
 all: netlists encoder layout
 
@@ -56,13 +56,11 @@ $(ENCODER_NETLIST): $(BUILD)/encoder/encoder_mapped.v scripts/verilog_to_spice.p
 	@mkdir -p $(NETLIST)
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
-# regenerate the drawn schematics, the frontend netlist and the generated testbenches
-generate:
-	$(PYTHON) scripts/draw_frontend.py
-	$(PYTHON) scripts/draw_backend.py
-	$(PYTHON) scripts/write_frontend.py
-	$(PYTHON) scripts/write_frontend_benches.py
-	$(PYTHON) scripts/write_bubble_bench.py
+# place and route the encoder with the stock OpenROAD flow
+.PHONY: encoder-flow
+
+encoder-flow:
+	flow/run_encoder.sh $(BUILD)/flow/encoder
 
 # run the sine bench at typical
 sim: all
@@ -89,6 +87,39 @@ crossings: all
 # run the whole-converter sine at typical on mismatch samples 1 and 2
 mismatch-sine: all
 	signoff sim crossings/teaflash_mismatch.toml sine --corner typical --samples 2 --out $(BUILD)/mismatch_sine -j 1
+
+# sweep the model's SNDR against input frequency on the block runs of typical
+.PHONY: model-sweep
+model-sweep: all
+	signoff sim $(SIGNOFF_CONFIG) model --corner typical --samples 0 --out $(BUILD)/model -j 1
+	$(PYTHON) -m measure.model_bench sweep --parameters $(BUILD)/model/spec/model/typical/model_parameters.txt \
+	  --folder $(BUILD)/model_sweep
+
+# draw the datasheet's plots and results table from a whole sign-off run (build/signoff by default)
+# The SNDR sweep reruns the model bench at typical in low-power mode, which CI does not run.
+SIGNOFF_RUN ?= $(BUILD)/signoff
+DATASHEET := $(BUILD)/datasheet
+.PHONY: datasheet
+datasheet:
+	@mkdir -p $(DATASHEET) doc/plots
+	$(PYTHON) scripts/results_table.py doc/results.rst \
+	  signoff/teaflash.toml=$(SIGNOFF_RUN)/teaflash/spec/table.md signoff/frontend.toml=$(SIGNOFF_RUN)/frontend/spec/table.md
+	$(PYTHON) scripts/plot_datasheet.py spectrum $(SIGNOFF_RUN)/teaflash/spec/agreement/typical doc/plots/spectrum.png \
+	  --title "64 conversions, 96.9 MHz at 200 MS/s, typical (agreement testbench)"
+	sample=$$($(PYTHON) scripts/plot_datasheet.py worst-sample $(SIGNOFF_RUN)/teaflash/spec/values.csv inl) && \
+	  $(PYTHON) scripts/plot_datasheet.py linearity $(SIGNOFF_RUN)/teaflash/spec/model/typical_sample_$$sample/ramp_codes.txt \
+	  doc/plots/linearity.png --title "Mismatch sample $$sample of 10 (largest INL), typical, model"
+	signoff sim $(SIGNOFF_CONFIG) model --corner typical --samples 0 --at lowpower=1 --out $(DATASHEET)/lowpower -j 1
+	$(PYTHON) -m measure.model_bench sweep --parameters $(SIGNOFF_RUN)/teaflash/spec/model/typical/model_parameters.txt \
+	  --folder $(DATASHEET)/sweep_200 > $(DATASHEET)/sweep_200.txt
+	$(PYTHON) -m measure.model_bench sweep --parameters $(DATASHEET)/lowpower/spec/model/typical_lowpower_1.0/model_parameters.txt \
+	  --fclk-mhz 50 --frequencies 1.25,5,10,15,20,24.2 --folder $(DATASHEET)/sweep_50 > $(DATASHEET)/sweep_50.txt
+	$(PYTHON) scripts/plot_datasheet.py sndr-frequency doc/plots/sndr_frequency.png \
+	  --tables $(DATASHEET)/sweep_200.txt $(DATASHEET)/sweep_50.txt --labels "200 MS/s" "50 MS/s, low power" \
+	  --title "Model, typical, 1024 conversions, -0.5 dBFS"
+	$(PYTHON) scripts/plot_datasheet.py power $(SIGNOFF_RUN)/teaflash/spec/sine/typical/run.log \
+	  $(SIGNOFF_RUN)/teaflash/spec/sine/typical_fclk_mhz_50_lowpower_1/run.log doc/plots/power.png \
+	  --title "Power by supply, typical, extracted frontend (sine testbench)"
 
 clean:
 	rm -rf $(BUILD)

@@ -71,7 +71,7 @@ save outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 out
 + outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
 + outp16 outn16 outp17 outn17 outp18 outn18 outp19 outn19 outp20 outn20 outp21 outn21 outp22 outn22
 + outp23 outn23 outp24 outn24 outp25 outn25 outp26 outn26 outp27 outn27 outp28 outn28 outp29 outn29
-+ outp30 outn30 outp31 outn31 lp avdd
++ outp30 outn30 outp31 outn31 lp avdd sp vinp
 
 * read the delay at the input frequency of each mode (100 MHz full rate, 25 MHz low power)
 op
@@ -81,6 +81,7 @@ setplot const
 let bandwidths = vector(31)*0
 let gains = vector(31)*0
 let delays = vector(31)*0
+let capacitances = vector(31)*0
 
 * bias each output at its own threshold and measure it
 let k = 1
@@ -95,13 +96,17 @@ while k <= 31
   let normal = output/low
   meas ac corner when normal=0.70710678 fall=1
   meas ac lag find phase at=$probe
+  let susceptance = imag(v(sp) - v(vinp))/(50*0.5)
+  meas ac input_b find susceptance at=$probe
   set corner = "$&corner"
   set low = "$&low"
   set lag = "$&lag"
+  set input_b = "$&input_b"
   setplot const
   let bandwidths[$&index] = $corner
   let gains[$&index] = $low
   let delays[$&index] = -$lag/(2*pi*$probe)
+  let capacitances[$&index] = $input_b/(2*pi*$probe)
   let k = k + 1
 end
 
@@ -112,10 +117,16 @@ let gain = minimum(gains)
 let steps = abs(delays[1,30] - delays[0,29])
 let delay_match_ps = 1e12*maximum(steps)
 let delay_spread_ps = 1e12*(maximum(delays) - minimum(delays))
+* input capacitance of each input pin with the other driven in antiphase
+let input_cap_min_ff = 1e15*minimum(capacitances)
+let input_cap_max_ff = 1e15*maximum(capacitances)
+
 print bandwidth_mhz
 print gain
 print delay_match_ps
 print delay_spread_ps
+print input_cap_min_ff
+print input_cap_max_ff
 .endc
 
 .end

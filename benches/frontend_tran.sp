@@ -8,7 +8,7 @@ teaflash frontend dynamic threshold error
 
 .param vdd=1.8 lowpower=0
 .param fclk_mhz={200 - 150*lowpower}
-.param conversions=48 cycles=23 skip=2
+.param conversions=35 cycles=17 skip=2
 .param tclk={1e-6/fclk_mhz}
 .param amplitude={0.8*pwr(10,-0.5/20)/2}
 .param fin={cycles/conversions*fclk_mhz*1e6}

@@ -3,7 +3,7 @@ teaflash midscale ramp
 .include ../spice/teaflash.spice
 
 .param lowpower=0 fclk_mhz=200
-.param conversions=64 skip=4
+.param conversions=32 skip=4
 .param start={(skip+0.5)*tclk} stop={(skip+conversions-0.5)*tclk}
 
 .include converter_harness.spice

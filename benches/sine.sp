@@ -8,6 +8,7 @@ teaflash sine record
 .param fin={cycles/conversions*fclk_mhz*1e6}
 
 .include converter_harness.spice
+.csparam skip={skip} tclk={tclk} tstop={tstop} vdd={vdd}
 
 * coherent sine near Nyquist at -0.5 dBFS
 vinp vinp_source 0 sin(1.1 {amplitude} {fin} 0 0 0)
@@ -21,6 +22,18 @@ let power = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vref_top_source)*i(vtop))
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(vinp) v(vinn) power
+
+* split the power by supply over the judged conversions
+let start = (skip + 3)*tclk
+meas tran frontend_w avg i(vavdd) from=$&start to=$&tstop
+meas tran digital_w avg i(vdvdd) from=$&start to=$&tstop
+meas tran ladder_w avg i(vtop) from=$&start to=$&tstop
+let power_frontend_mw = -1000*vdd*frontend_w
+let power_digital_mw = -1000*vdd*digital_w
+let power_ladder_mw = -1000*1.3375*ladder_w
+print power_frontend_mw
+print power_digital_mw
+print power_ladder_mw
 
 * report the ladder span at the pins
 let span = v(vref_top) - v(vref_bot)

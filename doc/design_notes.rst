@@ -57,6 +57,29 @@ Encoder
 Undriven outputs after mapping
    ``check -assert`` reported the code outputs as undriven because Yosys did not know the directions of the kit cells' pins. The synthesis script reads the Liberty file with ``read_liberty -lib`` before the design.
 
+Encoder testbench and flow
+--------------------------
+
+The testbench drives ``rtl/encoder.sv`` through the correction model (``model/correction_model.sv``) and checks every code against ``model/transition_code.sv``. In ``signoff sim signoff/teaflash.toml encoder_bench`` it applies 1787 words (120 of them single bubbles and 30 double-hot) and checks 1784 codes with no failure and no unknown output. With the planted fault of the missing Gray conversion, applied to a copy, 1682 codes fail. The flow figures come from ``signoff sim signoff/teaflash.toml encoder_flow`` on the routed encoder, timed by OpenSTA at ss_100C_1v60 with maximum RC and at ff_n40C_1v95 with minimum RC.
+
+Double-hot words that the correction model cannot make
+   The model reads one t for each position, and no thermometer word makes two neighbouring cells hot. A latch left with t and tb both high does, so the testbench holds such words on the correction edge itself and selects them in place of the model's output for that cycle.
+
+Bubbles deeper than one place
+   A zero two or more places below the top of the run of ones makes two hot cells, one at each end of the gap, so the code of such a word is not defined. The testbench makes its bubbles as a comparator offset would, with 1.5 LSB on one comparator at a time, which puts the wrong comparator next to the transition on either side.
+
+Delay buffers on every port
+   The first routed encoder had 0.393 ns of setup slack at the slow corner. The port buffering of the flow had picked ``sky130_fd_sc_hd__clkdlybuf4s15_1``, a delay cell of 0.45 ns at ss_100C_1v60, for all 37 ports. ``BUFFER_PORTS_ARGS`` now names ``sky130_fd_sc_hd__buf_2``, which gave 0.532 ns with the flow's nominal extraction.
+
+Reset without an input delay
+   With only ``set_max_delay`` on rst_n, ``check_setup`` reported an input without an input delay. rst_n now has an input delay of 0 from clk, and the bound of one period and the hold exception still apply.
+
+Bubble testbench run twice
+   The first correction delay measure was a ``.meas`` line in the netlist of ``benches/bubble.sp``. With a ``.meas`` line, batch ngspice runs the netlist's transient on its own and then again for the ``run`` of the control section, so the run at slow_cold simulated 208.5 ns twice (275 s of analysis) and the second pass could not evaluate the ``param`` measure. The measures are now ``meas`` commands after ``run``, and the run simulates once.
+
+Results of the flow
+   The one-hot inputs arrive 231 ps after the falling edge, the correction cell's delay at slow_cold (``correction_delay_ps`` of the bubble testbench, schematic). With the 5% derate and the 55% high clock, the setup slack is 0.565 ns at the slow corner and 1.616 ns at the fast one, and the hold slack 0.785 and 0.214 ns. Routing leaves no violation and no antenna violation. The setup slack counts the 0.48 ns that the block's own clock tree adds to the capture edge at the slow corner. The Yosys netlist in the transistor testbenches has no tree, so they see the encoder without that delay. The flow and its check took 81 to 85 CPU-seconds on one core and 82 to 94 on two, in four runs.
+
 Whole converter
 ---------------
 
@@ -225,3 +248,74 @@ Attempt 2, nfet_01v8 input pair of 4 um2, longer latch, larger resets
 
 Attempt 3, short and wide latch
    The cross-coupled devices went back to L = 0.15 um at twice the width (nfet 6 um, pfet 4 um), which keeps their area and restores their speed, and the clocked tail widened from 6 to 8 um. The first sample gave 3.93 mV, and ``signoff sim signoff/teaflash.toml comparator_offset`` over 10 samples gives 4.26 mV on the schematic, which meets the row. The decision takes 0.51 ns at slow_cold, 0.34 ns at typical and 0.29 ns at fast_hot. Each comparator input now carries an input device of 4 um2 instead of 2 um2.
+
+Schematics and testbench sources
+--------------------------------
+
+The ten leaf schematics, ``spice/frontend.spice`` and the bubble, bias_loop and startup testbenches are written by hand. Each leaf is drawn as the circuit reads, with the reason for each size beside its device. When they were redrawn, every leaf netlist and the frontend netlist kept the same device lines (names, nodes, models and parameters, compared after sorting), and ``signoff extract signoff/frontend.toml frontend`` still reported that the circuits match uniquely. ``signoff sim signoff/teaflash.toml BENCH --corner typical`` printed the same figures before and after for all three testbenches (frontend extracted, the rest from schematics). Bubble gave 0 failures of 37 words at 50, 45 and 55% high time, bias_loop a phase margin of 86.389 and 74.099 degrees at full rate and in low power, and startup 318.91 and 199.51 ns.
+
+Internal nets renamed by xschem
+   The first drawing of ``interp.sch`` connected every pin but netlisted x and y as net1 and net2, because xschem names a net only from a label on it. Every internal net that a netlist names (x, y, sa, sb, topP, topN, cs, m, nref, dynamic, held and the others) now carries a lab_wire.
+
+Body labels off their pins
+   In the first drawing of ``preamp.sch`` the four load resistors came out with their bodies on net1 to net4, because their vss labels sat 20 units from the B pins with no wire between. Each body label now ends a short wire from its pin.
+
+Word levels in the bubble testbench
+   The control section writes the word sequence of each comparator into its pwl source with ``alter``, which takes numbers only. The two levels come from the ``.param`` values through ``.csparam``, so vcm and swing stay defined once.
+
+Real-number model
+-----------------
+
+The model, its block runs and its two testbenches are described in ``doc/model.rst``. The figures below come from ``signoff sim signoff/teaflash.toml model`` or ``agreement`` at the corner named, with the frontend extracted from its layout and the other blocks from their schematics, unless an entry names a scratch run of the model on the parameter file and transistor record of such a run.
+
+Mechanisms that the agreement needs
+   The agreement testbench at typical gave a gap of 0.037 dB, with the transistors at 31.119 dB and the model at 31.156 dB, both ideal SNDRs at 30.384 dB, effective instants 380 and 378 ps before the clock edge, and 2 of 64 codes different. Scratch runs of the model on that record, each with one mechanism taken out, give the gap that the mechanism closes. Every one of them is needed to hold 1.5 dB with margin, and the input pole, the output pole and the saturation are each worth more than 0.9 dB.
+
+   ==============================================  ========  ==========  ================  ===============
+   Model                                           SNDR      Gap         Ideal SNDR gap    Codes different
+   ==============================================  ========  ==========  ================  ===============
+   complete                                        31.156    0.037       0.000             2
+   sampling at the clock edge, no delay            31.118    0.000       0.000             60
+   clock driver's delay only, no aperture          30.485    0.634       0.652             12
+   no excess delay of the preamplifiers            30.568    0.551       0.029             14
+   no feedthrough into the ladder taps             31.962    0.844       0.103             6
+   no input pole (50 Ohm and the input pins)       29.922    1.196       1.053             22
+   no output pole of the preamplifiers             32.054    0.935       1.169             58
+   linear preamplifiers (no tanh)                  29.949    1.169       1.169             14
+   ==============================================  ========  ==========  ================  ===============
+
+Right SNDR at the wrong instant
+   Sampling on the clock edge, with no delay at all, gave the transistors' SNDR and ideal SNDR exactly, with 60 of 64 codes different (table above). Its instant is 703 ps before the edge against 380 ps, two steps of 1/(64 f_in) = 161 ps away, and a coherent 64-point record sampled that much later holds the same set of input phases. The testbench therefore also requires the two instants within 81 ps before it reads the gap.
+
+Effective instant before the clock edge
+   The first search for the instant that best explains a record's codes ran from 0 to 1 ns after the edge and settled on the edge itself with 2.1 LSB rms of code error. The frontend delays the input by about 700 ps and the comparators sample about 320 ps after the edge at the pin, so the effective instant lies about 380 ps before it. The search now runs from -2 to 1 ns.
+
+Kickback
+   ``kickback.sp`` clocks all 31 comparators on the extracted frontend with a static input 0.3 LSB above threshold 16, and compares each comparator input just before the fourth clock edge with its value before the first. Referred to the input through each output's gain, the change is 0.029, 0.007, -0.015 and -0.037 LSB at thresholds 15 to 18, the ones within 2 LSB of the input. Far from the input it reaches 0.157 LSB, with the sign of each comparator's decision, which points to decision-dependent charge reaching the ladder taps, whose time constants of several ns carry it from one conversion to the next. A comparator that far from the input cannot change a code, so kickback is left out of the model. The run took 50 CPU-s.
+
+Parameter names lost in Icarus
+   ``$fscanf`` with ``%s`` into a ``string`` and a ``case`` on it made vvp stop on operand widths, and no parameter was set. The name is now read into a 192-bit vector.
+
+Package variables not writable from the testbench
+   Icarus refused assignments such as ``model_input::amplitude = ...`` in the testbench top. The input package now sets its own variables in ``drive_sine`` and ``drive_ramp``, which the testbench imports.
+
+Model too slow for the sine record
+   The first model stepped every chain in a free-running loop of 100 ps and took 3.6 CPU-s for 256 conversions, nearly a minute for the 4096-point sine. Advancing the chains only at each clock edge, up to the sampling instants, saved 14%, and a longer step (next entry) the rest.
+
+Time step of the poles
+   With the input of each pole taken as linear across a step, a step of 0.25 ns gave 0.10 dB less SNDR on the 4096-point sine than a step of 0.05 ns and changed 133 of 4096 codes (scratch runs on the typical block runs). With the input taken as the parabola through its last three values, 0.25 ns gives the SNDR of 0.1 ns within 0.001 dB and changes 21 codes, and 0.5 ns loses 0.025 dB. The step is now 40 steps a cycle of the input, which took the sine record from 38 to about 20 CPU-s.
+
+DC sweep replaced by a ramp
+   The DC sweep of 45 points took 24 CPU-s at typical and 36 to 42 CPU-s on a mismatch sample, because every point solves a new operating point in the kit's compatibility mode. A transient that ramps the input over the same range up and down again in 0.8 us takes 5.4 to 7.7 CPU-s. Each output lags the ramp by about 1.7 mV, and the mean of the two directions gives the sweep's thresholds within 0.03 mV.
+
+Feedthrough phase outside a high-pass
+   A high-pass fitted to the tap response at the input frequency alone needs a lead between 0 and 90 degrees, and preamplifier 3 showed a lag of 1.3 degrees, because the tap response also falls above about 300 MHz. The high-pass now keeps the slope of the tap response at 1 MHz and its magnitude at the input frequency.
+
+Mismatch rows that doubled the model runs
+   Rows with ``at = {lowpower = 0}`` and rows with no ``at`` on the same testbench are separate runs, so the threshold rows, moved as they were, would have run the 10 mismatch samples twice. The threshold rows now take the model testbench's full-rate default.
+
+File name read as a variable
+   ``wrdata frontend_ac_$p.txt`` wrote nothing, because ngspice read ``$p.txt`` as the name of a variable. The files are named ``frontend_ac_2`` to ``frontend_ac_17``.
+
+Offset sigma read by the model testbench
+   The rows of threshold sigma and comparator offset sigma now read the model testbench's block runs, so CI runs these blocks once. Over the same 10 samples, the model testbench gives a threshold error of 1.574 mV rms (mean), 0.193 LSB at worst and a threshold INL of 0.232 LSB at worst, where ``frontend_dc`` gave 1.58 mV, 0.194 and 0.233 LSB in the CI run. Its comparator deck gives an offset sigma of 4.14 mV (mean) against 4.26 mV from ``comparator_offset``. The two comparator decks run the same 12-step search on the same comparators, clock driver and correction cells, and the model's deck adds the converter's estimated wire loads of the clock, latch and correction nets and a ramp source, held at zero, in series with each input.

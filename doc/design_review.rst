@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
      - Gain of 3.5, 500 MHz bandwidth and 1.8 mV pair offset could not all hold, and the INL limit failed on the worst of 10 mismatch samples in 52 to 95% of trials.
      - serious
      - Input devices are sized for offset (W x L of 16 um² or more), the bandwidth target is 350 MHz at slow_cold, and direct and interpolated outputs must match within 20 ps.
-     - ``frontend_bandwidth``, ``frontend_bandwidth_lowpower``, ``interpolation_delay``, ``frontend_gain``, and ``dnl`` and ``inl`` on the model (not built yet)
+     - ``frontend_bandwidth``, ``frontend_bandwidth_lowpower``, ``interpolation_delay``, ``frontend_gain``, and ``dnl`` and ``inl`` on the model
    * - R5
      - At about 7 CPU-seconds a conversion, ramps of 4 conversions a code and ramp-based comparator offsets needed about 250 CPU-minutes of CI against 240.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
      - A 16-input OR as two levels of or4_1 takes about 2.4 ns at ss_100C_1v60, more than the 2.25 ns low phase.
      - minor
      - NOR4 and NAND4 levels in the RTL, and an SDC input delay from the falling edge equal to the correction cell's delay.
-     - ``encoder_setup_slack`` (flow not built yet)
+     - ``encoder_setup_slack`` and ``encoder_hold_slack`` (``encoder_flow``)
    * - R9
      - Budget slips in ladder power, clock driver load, comparator offset and the duty-cycle case.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
      - In full-rate mode each interpolation link was mostly a 2 um pfet switch, so the averaging ratio was about 1.1 instead of 2, and the switch hung on the preamplifier output.
      - serious
      - Each link is split so that its switch lies between two resistor pieces, off the output and midpoint nodes. The averaging ratio reached in each mode is recorded in the design notes.
-     - ``threshold_inl`` and ``threshold_error`` in both modes, the ``frontend_tran`` rows, the crossings in ``doc/crossings.rst``, and ``dnl`` and ``inl`` on the model (not built yet)
+     - ``threshold_inl`` and ``threshold_error`` in both modes, the ``frontend_tran`` rows, the crossings in ``doc/crossings.rst``, and ``dnl`` and ``inl`` on the model
    * - D3
      - Loads, links and the OTA divider were res_high_po at widths that the kit neither models nor draws, so the layout could not be drawn as simulated.
      - serious
@@ -106,7 +106,12 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
      - A res_high_po link at ratio 2 needs a switch too wide for the bandwidth row.
      - serious
      - The 80% rule is dropped. The links are judged by what they protect, with the switches kept off the output and midpoint nodes.
-     - ``threshold_inl`` and the ``frontend_tran`` rows in both modes, the crossings, and ``dnl`` and ``inl`` on the model (not built yet)
+     - ``threshold_inl`` and the ``frontend_tran`` rows in both modes, the crossings, and ``dnl`` and ``inl`` on the model
+   * - P4
+     - On the 64-conversion sine an ideal quantizer's SNDR moves by up to 1.35 dB when the sampling instant moves by 40 ps, so a model that samples on the clock edge can pass or fail the 1.5 dB agreement by chance. The model also had no kickback term.
+     - serious
+     - The model samples each comparator at its own instant after the clock edge at the pin, found by the comparator block run (clock driver delay and aperture), and delays each preamplifier by the group delay that the AC block run finds at the input frequency. The agreement testbench prints the ideal SNDR of both records and the instant at which an ideal quantizer best explains each, and reads the gap only when the ideal SNDRs agree within 0.2 dB and the instants within half a phase step (81 ps). Its kickback block run shows the kickback small, so the model leaves it out.
+     - ``model_agreement`` (``agreement`` testbench, typical)
    * - P5
      - The added rows, samples, faults and the extracted frontend bring CI to about 210 CPU-minutes, too long for a 2-core machine.
      - serious

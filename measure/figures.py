@@ -66,3 +66,31 @@ def corrected_code(word):
     if len(hot) > 1:
         raise MeasureError(f"the word {''.join('1' if bit else '0' for bit in word)} has more than one hot position: {hot.tolist()}")
     return int(hot[0]) if len(hot) else 0
+
+
+def code_errors(codes, inputs):
+    """How far each input lies outside the ideal input range of its code, in LSB (0 inside)."""
+    codes, inputs = np.asarray(codes), np.asarray(inputs, dtype=float)
+    if codes.shape != inputs.shape or codes.size == 0:
+        raise MeasureError("codes and inputs differ in length or are empty")
+    if np.any(codes < 0) or np.any(codes >= CODES):
+        raise MeasureError(f"a code lies outside 0 to {CODES - 1}")
+    bounds = np.concatenate([[-np.inf], THRESHOLDS, [np.inf]])
+    below = np.maximum(bounds[codes] - inputs, 0)
+    above = np.maximum(inputs - bounds[codes + 1], 0)
+    return (below + above) / LSB
+
+
+def effective_delay(codes, source, edges, delays):
+    """Delay after the clock edges at which the ideal quantizer of the source best explains the codes.
+
+    The delay of least rms code error is taken, the middle one where a run of delays ties."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0:
+        raise MeasureError("no delays to search")
+    edges = np.asarray(edges, dtype=float)
+    errors = np.array([np.sqrt(np.mean(code_errors(codes, source(edges + delay)) ** 2)) for delay in delays])
+    least = errors.min()
+    ties = np.nonzero(errors <= least + 1e-12)[0]
+    run = ties[ties - ties[0] == np.arange(len(ties))]
+    return float(delays[run[len(run) // 2]]), float(least)

@@ -1,38 +1,15 @@
 """Comparator offsets"""
 
-import math
-from pathlib import Path
-
 import numpy as np
 
-from .table import MeasureError
+from .table import MeasureError, read_indexed
 
 COMPARATORS = 31
 
 
 def read_offsets(path, count=COMPARATORS):
     """Offsets in mV of comparators 1 to count, from lines 'index offset'."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no data file {path}")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            index, value = int(words[0]), float(words[1])
-        except (ValueError, IndexError):
-            raise MeasureError(f"{path}:{number} is not an index and an offset: {line!r}") from None
-        if len(words) != 2 or not math.isfinite(value):
-            raise MeasureError(f"{path}:{number} is not an index and one finite offset: {line!r}")
-        if not 1 <= index <= count or index in found:
-            raise MeasureError(f"{path}:{number} names comparator {index} twice or outside 1 to {count}")
-        found[index] = value
-    if len(found) != count:
-        missing = sorted(set(range(1, count + 1)) - set(found))
-        raise MeasureError(f"{path} has no offset for comparators {missing}")
-    return np.array([found[index] for index in range(1, count + 1)])
+    return read_indexed(path, count)
 
 
 def offset_figures(offsets):

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import figures, offsets, signals
-from .table import MeasureError, column, read_table
+from .table import MeasureError, column, print_figures, read_table
 
 
 def sine(table, options):
@@ -70,8 +70,7 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"measure: {options.kind}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(results)
     return 0
 
 

@@ -1,5 +1,6 @@
 """ngspice wrdata tables"""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -41,3 +42,31 @@ def column(table, name):
     if name not in table:
         raise MeasureError(f"the record has no column {name} (it has {', '.join(table)})")
     return table[name]
+
+
+def read_indexed(path, count):
+    """Values of lines 'index value' for indices 1 to count."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            index, value = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number} is not an index and a value: {line!r}") from None
+        if len(words) != 2 or not math.isfinite(value) or not 1 <= index <= count or index in found:
+            raise MeasureError(f"{path}:{number} is not one finite value of a new index within 1 to {count}: {line!r}")
+        found[index] = value
+    if len(found) != count:
+        raise MeasureError(f"{path} has no value for {sorted(set(range(1, count + 1)) - set(found))}")
+    return np.array([found[index] for index in range(1, count + 1)])
+
+
+def print_figures(results):
+    """Print figures as name = value, as the benches read them."""
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

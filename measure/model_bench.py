@@ -1,0 +1,425 @@
+"""Real-number model and agreement benches"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures, linearity, model_parameters, offsets, signals
+from .table import MeasureError, print_figures, read_indexed, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCES = ["model/ladder_model.sv", "model/preamp_model.sv", "model/comparator_model.sv",
+                 "model/model_input.sv", "model/correction_model.sv", "rtl/encoder.sv",
+                 "model/teaflash_model.sv", "model/teaflash_model_tb.sv"]
+
+# nets of each block deck that carry an estimated wire load, by name without the index
+CLOCK_NETS = ("clk", "clk_sample", "clk_correct", "clk_encode")
+WIRED_NETS = {"frontend_dc": ("r", "outp", "outn", "tail_gate"),
+              "frontend_ac": ("r", "outp", "outn", "tail_gate", "t", "tb"),
+              "comparator": (*CLOCK_NETS, "t", "tb", "onehot"),
+              "kickback": ("r", "outp", "outn", "tail_gate", *CLOCK_NETS, "t", "tb", "onehot")}
+
+# sine near Nyquist and slow ramp of the model records
+SINE_CONVERSIONS = 4096
+SINE_CYCLES = 1981
+RAMP_PER_CODE = 256
+RAMP_SPAN = 0.9
+
+# The pole updates are exact for an input parabolic across a step, so the step follows the input:
+# 40 steps a cycle of the sine give the SNDR of 100 steps within 0.01 dB.
+STEPS_PER_CYCLE = 40
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def wire_loads(nets):
+    """Lines of the converter's estimated wire loads whose net starts with one of the names and a digit, or is one of them."""
+    pattern = re.compile(r"^(%s)\d*$" % "|".join(nets))
+    lines = []
+    for line in (ROOT / "spice" / "wire_loads.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and line[0].lower() == "c" and pattern.match(words[1]):
+            lines.append(line)
+    return lines
+
+
+def correction_cells():
+    """The correction array subcircuit, without its include of the schematic netlist that signoff supplies."""
+    text = (ROOT / "spice" / "correction.spice").read_text().splitlines()
+    return "\n".join(line for line in text if not line.lower().startswith(".include")) + "\n"
+
+
+class Blocks:
+    """Block runs of ladder, frontend and comparators in one signoff run folder."""
+
+    def __init__(self, folder, lowpower):
+        self.folder = Path(folder).resolve()
+        self.lowpower = lowpower
+        self.times = {}
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set, so there is no corner to simulate")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+            source = Path(source)
+            if not source.is_file():
+                raise MeasureError(f"no file {source}")
+            if source.resolve() != (self.folder / name).resolve():
+                shutil.copyfile(source, self.folder / name)
+        (self.folder / "correction_cells.spice").write_text(correction_cells())
+
+    def run(self, deck):
+        """Run one block deck with its wire loads, and return its CPU time in seconds."""
+        block = [f".param lowpower={self.lowpower}", "* estimated wire loads of the nets in this deck"]
+        block += wire_loads(WIRED_NETS[deck])
+        (self.folder / "block.spice").write_text("\n".join(block) + "\n")
+        shutil.copyfile(DECKS / f"{deck}.sp", self.folder / f"{deck}.sp")
+        log(f"running block deck {deck}")
+        start = os.times()
+        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=self.folder, capture_output=True, text=True)
+        end = os.times()
+        (self.folder / f"{deck}.log").write_text(result.stdout + result.stderr)
+        seconds = end.children_user + end.children_system - start.children_user - start.children_system
+        self.times[deck] = seconds
+        if result.returncode != 0 or re.search(r"^Error|fatal", result.stdout + result.stderr, re.M):
+            raise MeasureError(f"block deck {deck} failed, see {self.folder / (deck + '.log')}")
+        log(f"block deck {deck} took {seconds:.1f} CPU-s")
+        return seconds
+
+    def parameters(self, input_frequency):
+        """Model parameters and block figures of the three block runs."""
+        folder = self.folder
+        transfer = model_parameters.ramp_transfer(read_table(folder / "frontend_dc.txt"))
+        thresholds, gains = model_parameters.transfer_thresholds(transfer)
+        block_figures = model_parameters.threshold_figures(thresholds, float(transfer["span"][0]))
+        block_figures["gain_min"] = float(gains.min())
+
+        preamplifiers, input_taus = {}, []
+        sweep = transfer["v-sweep"]
+        for p in range(model_parameters.FIRST, model_parameters.LAST + 1):
+            k = model_parameters.direct_output(p)
+            response = read_table(folder / f"frontend_ac_{p}", "frequency")
+            complex_column = {name: response[f"{name}_re"] + 1j * response[f"{name}_im"] for name in ("direct", "tap", "pin")}
+            values = model_parameters.ac_parameters(response["frequency"], complex_column["direct"], complex_column["tap"],
+                                                    complex_column["pin"], input_frequency)
+            values["threshold"] = thresholds[k - 1]
+            values["gain"] = gains[k - 1]
+            values["linear_range"] = model_parameters.saturation(sweep, transfer[f"d{k}"], thresholds[k - 1], gains[k - 1])
+            input_taus.append(values["input_tau"])
+            preamplifiers[p] = values
+        residual = model_parameters.residuals(thresholds, preamplifiers)
+
+        comparator_offsets = offsets.read_offsets(folder / "comparator_offset.txt")
+        instants = read_indexed(folder / "comparator_aperture.txt", model_parameters.OUTPUTS)
+        clock_edge, sample_edge = model_parameters.read_numbers(folder / "clock_edges.txt", 2)
+        delay_rise, delay_fall = model_parameters.sampling_delays(instants, clock_edge)
+        spread = offsets.offset_figures(comparator_offsets)
+        block_figures.update({name: spread[name] for name in ("offset_mean_mv", "offset_sigma_mv")})
+        block_figures.update({
+            "clock_delay_ps": (sample_edge - clock_edge) * 1e12,
+            "sample_delay_rise_ps": delay_rise * 1e12, "sample_delay_fall_ps": delay_fall * 1e12,
+            "pole_ps_min": min(value["tau"] for value in preamplifiers.values()) * 1e12,
+            "pole_ps_max": max(value["tau"] for value in preamplifiers.values()) * 1e12,
+            "excess_delay_ps_min": min(value["delay"] for value in preamplifiers.values()) * 1e12,
+            "excess_delay_ps_max": max(value["delay"] for value in preamplifiers.values()) * 1e12,
+            "coupling_max": max(value["coupling"] for value in preamplifiers.values()),
+            "linear_range_mv_min": min(value["linear_range"] for value in preamplifiers.values()) * 1e3,
+            "droop_min": min(value["droop"] for value in preamplifiers.values()),
+            "input_pole_ps": float(np.mean(input_taus)) * 1e12})
+        path = folder / "model_parameters.txt"
+        model_parameters.write_parameters(path, preamplifiers, residual, comparator_offsets * 1e-3, float(np.mean(input_taus)),
+                                          delay_rise, delay_fall)
+        return path, block_figures
+
+
+class Model:
+    """The real-number model compiled once in Icarus."""
+
+    def __init__(self, folder, parameters, fclk_mhz):
+        self.folder = Path(folder).resolve()
+        self.parameters = Path(parameters).resolve()
+        self.fclk_mhz = fclk_mhz
+        self.times = {}
+        self.binary = self.folder / "teaflash_model.vvp"
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), *[str(ROOT / source) for source in MODEL_SOURCES]],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
+
+    def step(self, longest):
+        """Largest step of whole fractions of the clock period within longest."""
+        period = 1000 / self.fclk_mhz
+        return period / math.ceil(period / longest - 1e-9)
+
+    def run(self, name, arguments, step):
+        """Codes of one record, by conversion."""
+        codes = self.folder / f"{name}_codes.txt"
+        command = ["vvp", "-n", str(self.binary), f"+parameters={self.parameters}", f"+codes={codes}",
+                   f"+fclk_mhz={self.fclk_mhz}", f"+step_ns={step:.9g}", *arguments]
+        log(f"running the model on the {name} record")
+        start = os.times()
+        result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
+        end = os.times()
+        (self.folder / f"{name}_model.log").write_text(result.stdout + result.stderr)
+        self.times[name] = end.children_user + end.children_system - start.children_user - start.children_system
+        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or "error" in result.stderr.lower():
+            raise MeasureError(f"the model failed on the {name} record, see {name}_model.log")
+        log(f"the {name} record took {self.times[name]:.1f} CPU-s")
+        return read_codes(codes)
+
+
+def read_codes(path):
+    """Codes of lines 'conversion code', in conversion order, with no conversion missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no code file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if len(words) != 2 or not all(word.isdigit() for word in words):
+            raise MeasureError(f"{path}:{number} is not a conversion and a code: {line!r}")
+        rows.append((int(words[0]), int(words[1])))
+    if not rows:
+        raise MeasureError(f"{path} holds no codes")
+    conversions = np.array([row[0] for row in rows])
+    if np.any(np.diff(conversions) != 1):
+        raise MeasureError(f"{path} skips or repeats a conversion")
+    return np.array([row[1] for row in rows])
+
+
+def sine_source(amplitude, frequency, phase=0.0):
+    return lambda instants: amplitude * np.sin(2 * math.pi * frequency * np.asarray(instants) + phase)
+
+
+def model_bench(options):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    fclk_mhz = 50.0 if options.lowpower else 200.0
+    frequency = SINE_CYCLES / SINE_CONVERSIONS * fclk_mhz * 1e6
+    blocks = Blocks(folder, options.lowpower)
+    for deck in ("frontend_dc", "frontend_ac", "comparator"):
+        blocks.run(deck)
+    parameters, block_figures = blocks.parameters(frequency)
+
+    model = Model(folder, parameters, fclk_mhz)
+    amplitude = 0.4 * 10 ** (-0.5 / 20)
+    codes = model.run("sine", ["+input=sine", f"+amplitude={amplitude:.9g}", f"+frequency_mhz={frequency / 1e6:.9g}",
+                               f"+conversions={SINE_CONVERSIONS}"],
+                      model.step(1e9 / frequency / STEPS_PER_CYCLE))
+    sndr, sfdr = figures.spectrum_figures(codes[-SINE_CONVERSIONS:], SINE_CYCLES)
+
+    ramp_conversions = int(round(RAMP_SPAN / figures.LSB * RAMP_PER_CODE))
+    codes = model.run("ramp", ["+input=ramp", f"+ramp_start={-RAMP_SPAN / 2}", f"+ramp_stop={RAMP_SPAN / 2}",
+                               f"+conversions={ramp_conversions}"],
+                      model.step(1000 / fclk_mhz))
+    dnl, inl = linearity.linearity(codes)
+
+    results = dict(block_figures)
+    results.update({"sndr_db": sndr, "sfdr_dbc": sfdr, "dnl_lsb": float(np.max(np.abs(dnl))),
+                    "inl_lsb": float(np.max(np.abs(inl))), "dnl_signed_lsb": linearity.worst(dnl),
+                    "inl_signed_lsb": linearity.worst(inl), "sine_frequency_mhz": frequency / 1e6})
+    for deck, seconds in blocks.times.items():
+        results[f"{deck}_cpu_s"] = seconds
+    for record, seconds in model.times.items():
+        results[f"model_{record}_cpu_s"] = seconds
+    return results
+
+
+# transistor sine record of the agreement bench, as the sine deck runs it
+AGREEMENT_CONVERSIONS = 64
+AGREEMENT_CYCLES = 31
+AGREEMENT_SKIP = 4
+CELL_NETLISTS = ("ladder", "frontend", "comparator", "bubble_and3", "clock_driver", "encoder")
+IDEAL_AGREEMENT_DB = 0.2
+KICKBACK_INPUT = 0.0075         # V, static input of the kickback deck
+DELAY_SEARCH_NS = (-2.0, 1.0, 0.001)
+
+
+def expanded(path, seen=()):
+    """A deck with its own includes written out, less the kit's libraries and the cells that signoff supplies."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            continue
+        if keyword == ".include":
+            target = (path.parent / words[1].strip("'\"")).resolve()
+            if target.stem in CELL_NETLISTS or target.parent == (ROOT / "build" / "netlist").resolve():
+                continue
+            lines += expanded(target, seen + (path,)).splitlines()
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def kit_cells(deck, netlist):
+    """Subcircuits of the kit's standard cells that the deck instantiates and the netlist lacks."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
+    wanted = {line.split()[-1] for line in deck.splitlines() if line[:1].lower() == "x"}
+    missing = sorted(name for name in wanted - defined if name.startswith("sky130_fd_sc_hd__"))
+    if not missing:
+        return ""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    found = []
+    for name in missing:
+        match = re.search(r"^\.subckt\s+%s\s.*?^\.ends" % re.escape(name), text, re.M | re.S | re.I)
+        if not match:
+            raise MeasureError(f"the kit's standard cells have no subcircuit {name}")
+        found.append(match.group(0))
+    return "\n".join(found) + "\n"
+
+
+def transistor_sine(folder):
+    """Run the sine deck on the transistors of this corner, and return its record and CPU time."""
+    deck = expanded(ROOT / "benches" / "sine.sp")
+    cells = kit_cells(deck, (folder / "cells.spice").read_text())
+    deck = deck.splitlines()
+    text = [deck[0], ".include header.spice", ".include cells.spice", cells, *deck[1:]]
+    (folder / "sine.sp").write_text("\n".join(text) + "\n")
+    log("running the sine deck on the transistors")
+    start = os.times()
+    result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True)
+    end = os.times()
+    (folder / "sine.log").write_text(result.stdout + result.stderr)
+    seconds = end.children_user + end.children_system - start.children_user - start.children_system
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small", result.stdout + result.stderr, re.M):
+        raise MeasureError(f"the sine deck failed, see {folder / 'sine.log'}")
+    log(f"the sine deck took {seconds:.1f} CPU-s")
+    return read_table(folder / "sine.txt"), seconds
+
+
+def record_figures(codes, source, edges, cycles):
+    """SNDR of a record, and the ideal SNDR at the delay after the clock edges that best explains its codes."""
+    sndr = figures.spectrum_figures(codes, cycles)[0]
+    delay, error = figures.effective_delay(codes, source, edges, np.arange(*DELAY_SEARCH_NS) * 1e-9)
+    ideal = figures.spectrum_figures(figures.ideal_codes(source(edges + delay)), cycles)[0]
+    return sndr, ideal, delay, error
+
+
+def agreement_bench(options):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    fclk_mhz = 200.0
+    frequency = AGREEMENT_CYCLES / AGREEMENT_CONVERSIONS * fclk_mhz * 1e6
+    amplitude = 2 * 0.8 * 10 ** (-0.5 / 20) / 4
+    source = sine_source(amplitude, frequency)
+
+    blocks = Blocks(folder, 0)
+    for deck in ("frontend_dc", "frontend_ac", "comparator", "kickback"):
+        blocks.run(deck)
+    parameters, block_figures = blocks.parameters(frequency)
+
+    # refer the kickback left at each comparator input to the converter's input
+    # Only the comparators within 2 LSB of the input can change a code, so the figure is their worst.
+    transfer = model_parameters.ramp_transfer(read_table(folder / "frontend_dc.txt"))
+    thresholds, gains = model_parameters.transfer_thresholds(transfer)
+    kickback = read_indexed(folder / "kickback.txt", model_parameters.OUTPUTS) / gains / figures.LSB
+    near = np.abs(thresholds - KICKBACK_INPUT) <= 2 * figures.LSB
+
+    # run the transistors and read their codes as the sine post does
+    table, sine_seconds = transistor_sine(folder)
+    edges, indices, codes = signals.sampled_codes(table, AGREEMENT_SKIP)
+    if len(codes) < AGREEMENT_CONVERSIONS:
+        raise MeasureError(f"{len(codes)} transistor conversions, {AGREEMENT_CONVERSIONS} needed")
+    chosen = indices[-AGREEMENT_CONVERSIONS:]
+    transistor = record_figures(codes[-AGREEMENT_CONVERSIONS:], source, edges[chosen], AGREEMENT_CYCLES)
+
+    # run the model with the same source and the transistors' clock edges
+    model = Model(folder, parameters, 1e-6 / float(np.median(np.diff(edges))))
+    model_codes = model.run("agreement", ["+input=sine", f"+amplitude={amplitude:.9g}", f"+frequency_mhz={frequency / 1e6:.9g}",
+                                          f"+clock_start_ns={edges[0] * 1e9:.9g}",
+                                          f"+conversions={chosen[-1] + 1}", "+skip=0"],
+                            model.step(1e9 / frequency / STEPS_PER_CYCLE))
+    modelled = record_figures(model_codes[chosen], source, edges[chosen], AGREEMENT_CYCLES)
+
+    results = {"transistor_sndr_db": transistor[0], "model_sndr_db": modelled[0],
+               "transistor_ideal_sndr_db": transistor[1], "model_ideal_sndr_db": modelled[1],
+               "ideal_gap_db": abs(transistor[1] - modelled[1]),
+               "transistor_delay_ps": transistor[2] * 1e12, "model_delay_ps": modelled[2] * 1e12,
+               "instant_gap_ps": abs(transistor[2] - modelled[2]) * 1e12,
+               "transistor_code_error_lsb": transistor[3], "model_code_error_lsb": modelled[3],
+               "codes_differing": int(np.sum(model_codes[chosen] != codes[-AGREEMENT_CONVERSIONS:])),
+               "kickback_lsb": float(np.max(np.abs(kickback[near]))),
+               "kickback_far_lsb": float(np.max(np.abs(kickback))),
+               "sample_delay_rise_ps": block_figures["sample_delay_rise_ps"],
+               "sample_delay_fall_ps": block_figures["sample_delay_fall_ps"],
+               "sine_cpu_s": sine_seconds, "model_cpu_s": model.times["agreement"]}
+    for deck, seconds in blocks.times.items():
+        results[f"{deck}_cpu_s"] = seconds
+    print_figures(results)
+
+    # read the gap only where both records sample the input at the same instant
+    # Instants a multiple of 1/(conversions fin) apart sample the same set of phases and give the same
+    # ideal SNDR, so the instants themselves must also lie within half of that step.
+    alias_step = 1 / (AGREEMENT_CONVERSIONS * frequency)
+    if results["ideal_gap_db"] > IDEAL_AGREEMENT_DB or results["instant_gap_ps"] * 1e-12 > alias_step / 2:
+        raise MeasureError(f"the ideal SNDRs of the two records differ by {results['ideal_gap_db']:.3f} dB (at most "
+                           f"{IDEAL_AGREEMENT_DB} dB) and their instants by {results['instant_gap_ps']:.0f} ps (at most "
+                           f"{alias_step / 2 * 1e12:.0f} ps), so the model does not sample at the transistors' instant")
+    return {"sndr_gap_db": abs(transistor[0] - modelled[0])}
+
+
+def coherent_cycles(frequency, fclk, conversions):
+    """Odd number of input cycles in the record nearest to frequency, so that it is prime to a power-of-two record."""
+    cycles = int(round(frequency / fclk * conversions))
+    cycles += 1 - cycles % 2
+    return min(max(cycles, 1), conversions // 2 - 1)
+
+
+def sweep(options):
+    """SNDR and SFDR of the model against input frequency, from the parameter file of a model run."""
+    parameters = Path(options.parameters)
+    if not parameters.is_file():
+        raise MeasureError(f"no parameter file {parameters}")
+    folder = Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    model = Model(folder, parameters, options.fclk_mhz)
+    amplitude = 0.4 * 10 ** (-0.5 / 20)
+    print("fin_mhz sndr_db sfdr_dbc")
+    for target in options.frequencies:
+        cycles = coherent_cycles(target * 1e6, options.fclk_mhz * 1e6, options.conversions)
+        frequency = cycles / options.conversions * options.fclk_mhz * 1e6
+        codes = model.run(f"sweep_{cycles}", ["+input=sine", f"+amplitude={amplitude:.9g}", f"+frequency_mhz={frequency / 1e6:.9g}",
+                                              f"+conversions={options.conversions}"],
+                          model.step(1e9 / frequency / STEPS_PER_CYCLE))
+        sndr, sfdr = figures.spectrum_figures(codes[-options.conversions:], cycles)
+        print(f"{frequency / 1e6:.4f} {sndr:.3f} {sfdr:.3f}", flush=True)
+    return {}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model_bench", description="real-number model benches")
+    parser.add_argument("bench", choices=["model", "agreement", "sweep"])
+    parser.add_argument("--lowpower", type=int, choices=[0, 1], default=int(float(os.environ.get("SIGNOFF_LOWPOWER") or 0)))
+    parser.add_argument("--parameters", default="model_parameters.txt", help="sweep: parameter file of a model run")
+    parser.add_argument("--folder", default="build/model_sweep", help="sweep: working folder")
+    parser.add_argument("--fclk-mhz", dest="fclk_mhz", type=float, default=200.0)
+    parser.add_argument("--conversions", type=int, default=1024)
+    parser.add_argument("--frequencies", type=lambda text: [float(word) for word in text.split(",")],
+                        default=[5.0, 20.0, 40.0, 60.0, 80.0, 97.0], help="sweep: input frequencies in MHz")
+    options = parser.parse_args(arguments)
+    try:
+        benches = {"model": model_bench, "agreement": agreement_bench, "sweep": sweep}
+        results = benches[options.bench](options)
+    except MeasureError as error:
+        print(f"model: {options.bench}: {error}", file=sys.stderr)
+        return 1
+    print_figures(results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

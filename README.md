@@ -77,7 +77,9 @@ make sim     # build, then the sine testbench at typical (SNDR, SFDR, power)
 make test    # build, the unit tests, then signoff run on signoff/frontend.toml and signoff/teaflash.toml
 ```
 
-`make` builds the leaf netlists from the xschem schematics in `xschem/`, maps `rtl/encoder.sv` to kit cells and a SPICE subcircuit, and draws the frontend layout. The levels above the leaf cells are hand-written SPICE in `spice/`. `make generate` rewrites the schematics and the generated testbenches from the scripts that drew them, and a unit test holds the committed files to those scripts.
+`make` builds the leaf netlists from the xschem schematics in `xschem/`, maps `rtl/encoder.sv` to kit cells and a SPICE subcircuit, and draws the frontend layout. The levels above the leaf cells are hand-written SPICE in `spice/`. Each schematic gives the reason for a size beside its device. The bias_loop and startup testbenches share the ladder and comparator loads in `benches/frontend_harness.spice`.
+
+`make encoder-flow` places and routes the encoder with the stock OpenROAD flow for sky130_fd_sc_hd (settings in `flow/encoder/`) and prints its worst setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, and its routing and antenna violations. It is the run of the `encoder_flow` testbench, with its work in `build/flow/encoder`. Set `NUM_CORES` to choose how many cores it uses (2 if unset).
 
 Three targets run outside CI and record their results in `doc/`:
 
@@ -122,4 +124,4 @@ Of the shorter testbenches, each frontend_dc run took 45 to 130 s (16 runs, 10 o
 
 ## Documents
 
-The design review and its fixes are in `doc/design_review.rst`, and the failures met while the converter was built, with every recorded attempt, are in `doc/design_notes.rst`. The runs at the corner crossings are in `doc/crossings.rst`, and the whole-converter sine on mismatch samples in `doc/mismatch.rst`.
+The design review and its fixes are in `doc/design_review.rst`, and the failures met while the converter was built, with every recorded attempt, are in `doc/design_notes.rst`. The runs at the corner crossings are in `doc/crossings.rst`, and the whole-converter sine on mismatch samples in `doc/mismatch.rst`. The real-number model, the block runs that set its parameters and its two testbenches (`model` and `agreement`) are in `doc/model.rst`.
