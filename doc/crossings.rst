@@ -49,7 +49,7 @@ The target runs ``comparator`` and ``bubble``, then ``bias_loop``, ``bias_headro
 Results
 -------
 
-The figures below come from one run of each of the three ``signoff sim`` commands of ``make crossings``, on the schematic netlists, with the comparator of 8/0.5 um input devices and the frontend with a MIM capacitor at every ladder tap. The commands ran with ``-j 1`` beside other simulations, which changes no figure, and the ``frontend_tran`` run at fast_passives_high was made by the same command with ``--corner fast_passives_high`` (in ``build/crossings/dynamic2``), because the first command was stopped before it reached that corner. Where a row has two modes, the figures are full rate, then low power.
+The figures below come from one run of each of the three ``signoff sim`` commands of ``make crossings``, made while ``frontend_tran`` recorded 48 conversions (it now records 35), on the schematic netlists, with the comparator of 8/0.5 um input devices and the frontend with a MIM capacitor at every ladder tap. The commands ran with ``-j 1`` beside other simulations, which changes no figure, and the ``frontend_tran`` run at fast_passives_high was made by the same command with ``--corner fast_passives_high`` (in ``build/crossings/dynamic2``), because the first command was stopped before it reached that corner. Where a row has two modes, the figures are full rate, then low power.
 
 .. list-table::
    :header-rows: 1

@@ -319,3 +319,15 @@ File name read as a variable
 
 Offset sigma read by the model testbench
    The rows of threshold sigma and comparator offset sigma now read the model testbench's block runs, so CI runs these blocks once. Over the same 10 samples, the model testbench gives a threshold error of 1.574 mV rms (mean), 0.193 LSB at worst and a threshold INL of 0.232 LSB at worst, where ``frontend_dc`` gave 1.58 mV, 0.194 and 0.233 LSB in the CI run. Its comparator deck gives an offset sigma of 4.14 mV (mean) against 4.26 mV from ``comparator_offset``. The two comparator decks run the same 12-step search on the same comparators, clock driver and correction cells, and the model's deck adds the converter's estimated wire loads of the clock, latch and correction nets and a ramp source, held at zero, in series with each input.
+
+Noise estimate and CI time
+--------------------------
+
+No noise analysis with KLU
+   The first run of ``benches/noise.sp`` under ``signoff sim`` stopped with "Noise simulation is not (yet) supported with 'option KLU'", because the configuration gives every simulation KLU. The deck now sets ``.option sparse`` after the configuration's options, and the run gives 243 uV at full rate and 218 uV in low power (typical, extracted frontend, CI run).
+
+Comparator noise at a metastable operating point
+   A ``.noise`` run of the whole comparator with its clock held high solves the latch at its metastable point, where the input pair sits in triode with its drains at 43 mV, so its input-referred density says nothing about a decision. The testbench instead takes the density of the input pair and tail at the start of integration, with the drains held 0.2 V below the supply through noiseless loads, and integrates it over the window that a transient of the real comparator gives (50 ps at typical).
+
+Records shortened for the model
+   The model and agreement testbenches added about 35 CPU-minutes to CI, and moving the mismatch rows onto the model's block runs took about 19 off. To keep CI near 180 CPU-minutes, the 1 LSB ramp of ``midramp`` now spans 32 conversions instead of 64 (about 9 CPU-minutes less), and ``frontend_tran`` records 35 conversions of 17 cycles instead of 48 of 23, which keeps the input within 3% of Nyquist and visits every threshold in both slope directions (about 6 CPU-minutes less). At typical the shorter ``frontend_tran`` gives 0.594 LSB rms against 0.567 LSB from the 48-conversion record, and ``midramp`` still shows no code error (``signoff sim`` runs, extracted frontend). The CI run then took about 185 CPU-minutes.

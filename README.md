@@ -33,7 +33,7 @@ The code of the sample taken at rising edge n of clk is valid from shortly after
 
 ## Results
 
-Every figure below comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design (its tables are `build/signoff/teaflash/spec/table.md` and `build/signoff/frontend/spec/table.md`). Every testbench that contains the frontend (sine, ramp, midramp, midscale, mode_change, bias_loop, startup, frontend_dc, frontend_ac and frontend_tran) simulates its netlist extracted from the drawn layout, with capacitance only. The ladder, comparators, correction cells, clock driver and encoder are simulated from their schematics with estimated wire loads, and so are the replica and OTA in bias_headroom. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. Two values in a cell are full rate and low power. Rows marked open are listed, with their reasons, in `signoff/pending`, and so are the rows of the real-number model and the encoder flow, which are not built yet.
+Every figure below comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design at the commit that added the real-number model (its tables are `build/signoff/teaflash/spec/table.md` and `build/signoff/frontend/spec/table.md`). Every testbench that contains the frontend (sine, ramp, midramp, midscale, mode_change, bias_loop, startup, frontend_dc, frontend_ac, frontend_tran and noise) simulates its netlist extracted from the drawn layout, with capacitance only. The ladder, comparators, correction cells, clock driver and encoder are simulated from their schematics with estimated wire loads, and so are the replica and OTA in bias_headroom. The model rows come from the real-number model, fitted at each corner and mismatch sample to block runs of the same netlists. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. Two values in a cell are full rate and low power. Rows marked open are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) lists every row with its margin, and its plots.
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
@@ -43,6 +43,11 @@ Every figure below comes from the `signoff run` that `make test` made when `.ci/
 | SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.6 dB | | | sine |
 | Power at 200 MS/s, ladder and encoder included | at most 15 mW | 13.3 mW | | | sine |
 | Power at 50 MS/s, low-power mode | at most 4 mW | 3.71 mW | | | sine |
+| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.214 LSB | | | model |
+| INL, end-point line, worst of 10 mismatch samples | at most 0.5 LSB | 0.316 LSB | | | model |
+| DNL before mismatch | at most 0.5 LSB | 0.017 LSB | 0.011 LSB | 0.023 LSB | model |
+| SFDR at 200 MS/s, 4096 points near Nyquist (stretch) | at least 36 dBc | 43.5 dBc | 39.4 dBc | 43.1 dBc | model |
+| Model against transistors, SNDR at 200 MS/s | at most 1.5 dB | 0.037 dB | | | agreement |
 | Codes never produced within 1 LSB of the ideal code, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
 | Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 0 | midramp |
 | Code error half an LSB either side of threshold 16, 45% and 55% clock high time | 0 | 0, 0 | 0, 0 | 0, 0 | midscale |
@@ -56,21 +61,24 @@ Every figure below comes from the `signoff run` that `make test` made when `.ci/
 | OTA output device out of triode | at least 50 mV | 109, 361 mV | 55, 281 mV | 149, 133 mV | bias_headroom |
 | Threshold error before mismatch | at most 0.25 LSB | 0.053, 0.109 | 0.035, 0.100 | 0.068, 0.116 | frontend_dc |
 | Static threshold INL, end-point line | at most 0.1 LSB | 0.035, 0.071 | 0.024, 0.066 | 0.045, 0.075 | frontend_dc |
-| Threshold error rms, mean of 10 mismatch samples | at most 2.0 mV | 1.58 mV | | | frontend_dc |
+| Threshold error rms at full rate, mean of 10 mismatch samples | at most 2.0 mV | 1.57 mV | | | model |
 | Smallest frontend gain at a threshold | at least 3.5 | 4.15, 4.68 | 4.47, 5.01 | 3.89, 4.41 | frontend_dc |
 | Frontend bandwidth, worst output (open) | at least 350, 90 MHz | 247, 74.7 MHz | 217, 67.0 MHz | 283, 86.2 MHz | frontend_ac |
 | Delay step between direct and interpolated outputs (open) | at most 20 ps | 36.3 ps | 42.5 ps | 31.6 ps | frontend_ac |
-| Dynamic threshold error rms (open) | at most 0.15 LSB | 0.567, 0.422 | 0.680, 0.495 | 0.448, 0.338 | frontend_tran |
-| Dynamic threshold error, worst (open) | at most 0.35 LSB | 1.01, 0.731 | 1.24, 0.867 | 0.784, 0.580 | frontend_tran |
+| Dynamic threshold error rms (open) | at most 0.15 LSB | 0.594, 0.434 | 0.705, 0.515 | 0.461, 0.347 | frontend_tran |
+| Dynamic threshold error, worst (open) | at most 0.35 LSB | 1.04, 0.757 | 1.29, 0.910 | 0.785, 0.585 | frontend_tran |
 | Comparator decision, 1 mV input | at most 0.6 ns | 0.34 ns | 0.51 ns | 0.29 ns | comparator |
-| Comparator offset sigma, mean of 10 mismatch samples | at most 4.5 mV | 4.26 mV | | | comparator_offset |
+| Comparator offset sigma, mean of 10 mismatch samples | at most 4.5 mV | 4.14 mV | | | model |
+| Input-referred noise, estimate from .noise (stretch) | at most 2500 uV | 243, 218 uV | | | noise |
 | Encoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | encoder_bench (RTL in Icarus) |
+| Encoder setup and hold slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 0.565, 0.214 ns | | | encoder_flow (routed) |
+| Encoder routing and antenna violations | 0 | 0 | | | encoder_flow (routed) |
 
-With 10 mismatch samples the worst threshold error of ladder and frontend is 0.194 LSB and the worst threshold INL 0.233 LSB, comparators not included (stretch rows of frontend_dc). The SNDR rows hold with margin on the extracted frontend, but the frontend's own bandwidth, delay-match and dynamic-error rows do not. The wiring of the drawn interpolation network adds about as much capacitance as its devices, so the extracted array reaches about 60% of the schematic's bandwidth (368 to 490 MHz on the schematic). The dynamic threshold error, as defined, also counts the frontend's gain droop at the input frequency, which costs a sine almost nothing. With a least-squares common gain taken out it is 0.103 to 0.206 LSB rms on the extracted frontend. The design notes give every attempt and its figures.
+With 10 mismatch samples the worst threshold error of ladder and frontend is 0.193 LSB and the worst threshold INL 0.232 LSB, comparators not included (stretch rows, read from the model testbench's block runs). The model and the transistors agree within 0.04 dB on the 64-conversion sine at typical, with both records sampled at the same instant and with the same ideal SNDR (30.38 dB). The SNDR rows hold with margin on the extracted frontend, but the frontend's own bandwidth, delay-match and dynamic-error rows do not. The wiring of the drawn interpolation network adds about as much capacitance as its devices, so the extracted array reaches about 60% of the schematic's bandwidth (368 to 490 MHz on the schematic). The dynamic threshold error, as defined, also counts the frontend's gain droop at the input frequency, which costs a sine almost nothing. With a least-squares common gain taken out it is 0.107 to 0.217 LSB rms on the extracted frontend. The design notes give every attempt and its figures.
 
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy and pytest, and the project's sign-off command `signoff`, which the project uses to judge every figure and does not build. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest (and Matplotlib for the datasheet's plots), and the project's sign-off command `signoff`, which the project uses to judge every figure and does not build. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 ```
 make sim     # build, then the sine testbench at typical (SNDR, SFDR, power)
@@ -81,12 +89,14 @@ make test    # build, the unit tests, then signoff run on signoff/frontend.toml 
 
 `make encoder-flow` places and routes the encoder with the stock OpenROAD flow for sky130_fd_sc_hd (settings in `flow/encoder/`) and prints its worst setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, and its routing and antenna violations. It is the run of the `encoder_flow` testbench, with its work in `build/flow/encoder`. Set `NUM_CORES` to choose how many cores it uses (2 if unset).
 
-Three targets run outside CI and record their results in `doc/`:
+These targets run outside CI and record their results in `doc/`:
 
 ```
 make crossings       # each block's shortest testbench at the crossings of the supply, temperature and process ranges
 make mismatch-sine   # the whole-converter sine at typical on two fixed-seed mismatch samples
 make layout-picture  # the frontend layout picture of this page
+make datasheet       # the datasheet's results table and plots, from the sign-off run in build/signoff (SIGNOFF_RUN=...)
+make model-sweep     # the model's SNDR against input frequency at typical
 ```
 
 ## Frontend layout
@@ -112,16 +122,18 @@ Each whole-converter testbench runs as one ngspice transient on one thread, from
 
 | Testbench | Record | Conversions simulated | Seconds (typical, slow_cold, fast_hot) | Seconds a conversion |
 |---|---|---|---|---|
-| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 437, 504, 423 | 6.0 to 7.1 |
-| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 476 (typical only) | 6.7 |
-| ramp | 70 conversions, 2.1 a code | 77 | 432, 458, 405 | 5.3 to 5.9 |
-| midramp | 64 conversions over 1 LSB | 71 | 387, 408, 384 | 5.4 to 5.7 |
-| midscale, each duty cycle | 12 conversions, half an LSB either side of threshold 16 | 19 | 110 to 118 | 5.8 to 6.2 |
-| bubble (comparators, correction, encoder), each duty cycle | 37 judged words | 42 | 103 to 130 | 2.5 to 3.1 |
-| frontend_tran (ladder, frontend, comparators), full rate and low power | DC sweep, then 48 conversions, 23 cycles | 51 | 316 and 396, 371 and 444, 293 and 372 | 5.7 to 8.7 with the sweep |
+| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 428, 496, 413 | 5.8 to 7.0 |
+| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 489 (typical only) | 6.9 |
+| ramp | 70 conversions, 2.1 a code | 77 | 415, 457, 434 | 5.4 to 5.9 |
+| midramp | 32 conversions over 1 LSB | 39 | 201, 215, 213 | 5.2 to 5.5 |
+| midscale, each duty cycle | 12 conversions, half an LSB either side of threshold 16 | 19 | 99 to 115 | 5.2 to 6.1 |
+| bubble (comparators, correction, encoder), each duty cycle | 37 judged words | 42 | 83 to 111 | 2.0 to 2.6 |
+| frontend_tran (ladder, frontend, comparators), full rate and low power | DC sweep, then 35 conversions, 17 cycles | 38 | 275 and 355, 317 and 351, 258 and 304 | 6.8 to 9.3 with the sweep |
+| model (block runs, then Icarus) | 4096-point sine and a ramp of 9216 conversions | | 105, 109, 101, and 105 to 149 for each of 10 samples at typical | |
+| agreement (block runs, the sine deck, Icarus) | 64 conversions, 31 cycles | 71 | 524 (typical only) | |
 
-Of the shorter testbenches, each frontend_dc run took 45 to 130 s (16 runs, 10 of them mismatch samples), because the kit's compatibility mode solves a new operating point at every point of a DC sweep, and each comparator_offset sample 30 to 48 s. The runs of `signoff/teaflash.toml` added up to about 180 CPU-minutes, 175 in the rows and 5 in the planted faults. Of these the sine, ramp and midramp took 72, midscale 11, frontend_tran 37, bubble 17 and frontend_dc 19. The runs of `signoff/frontend.toml` took about 2 CPU-minutes. The whole CI run took 1755 s (29 minutes) on eight cores. The longest run (the sine at slow_cold) took 8.4 minutes, within the 15 CPU-minutes allowed for one run. On a machine of two cores the same work needs about 90 minutes, within CI's limit of 120 minutes but with little room, so a testbench added later must be paid for by a shorter one. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
+Each model run spends about 6 CPU-s on the ramped DC transfer, 26 on the AC runs, 46 on the comparator search and 25 in Icarus (19 for the sine, 7 for the ramp). The runs of `signoff/teaflash.toml` added up to about 185 CPU-minutes, 177 in the rows and the rest in the planted faults. Of these the sine, ramp and midramp took 63, frontend_tran 31, the model 26, bubble 14, midscale 11, agreement 9, frontend_dc 8 and frontend_ac 6. The runs of `signoff/frontend.toml` took about 2 CPU-minutes. The whole CI run took 1764 s (29 minutes) on eight cores. The longest run (the agreement testbench) took 8.7 minutes, within the 15 CPU-minutes allowed for one run. On a machine of two cores the same work needs about 95 minutes, within CI's limit of 120 minutes but with little room, so a testbench added later must be paid for by a shorter one. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
 
 ## Documents
 
-The design review and its fixes are in `doc/design_review.rst`, and the failures met while the converter was built, with every recorded attempt, are in `doc/design_notes.rst`. The runs at the corner crossings are in `doc/crossings.rst`, and the whole-converter sine on mismatch samples in `doc/mismatch.rst`. The real-number model, the block runs that set its parameters and its two testbenches (`model` and `agreement`) are in `doc/model.rst`.
+The design review and its fixes are in `doc/design_review.rst`, and the failures met while the converter was built, with every recorded attempt, are in `doc/design_notes.rst`. The runs at the corner crossings are in `doc/crossings.rst`, and the whole-converter sine on mismatch samples in `doc/mismatch.rst`. The real-number model, the block runs that set its parameters and its two testbenches (`model` and `agreement`) are in `doc/model.rst`. The datasheet, written as a user guide with every row, its margin and its run, is `doc/datasheet.rst`.
