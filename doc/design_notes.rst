@@ -331,3 +331,12 @@ Comparator noise at a metastable operating point
 
 Records shortened for the model
    The model and agreement testbenches added about 35 CPU-minutes to CI, and moving the mismatch rows onto the model's block runs took about 19 off. To keep CI near 180 CPU-minutes, the 1 LSB ramp of ``midramp`` now spans 32 conversions instead of 64 (about 9 CPU-minutes less), and ``frontend_tran`` records 35 conversions of 17 cycles instead of 48 of 23, which keeps the input within 3% of Nyquist and visits every threshold in both slope directions (about 6 CPU-minutes less). At typical the shorter ``frontend_tran`` gives 0.594 LSB rms against 0.567 LSB from the 48-conversion record, and ``midramp`` still shows no code error (``signoff sim`` runs, extracted frontend). The CI run then took about 185 CPU-minutes.
+
+Frontend bandwidth against the power and gain rows
+--------------------------------------------------
+
+The bandwidth rows are judged on the extracted frontend, where the wiring adds about 0.75 of the devices' own capacitance (368 MHz without the extracted wiring capacitors against 210 MHz with them, typical, frontend alone). Three drawings of the slice gained at most 2%, and a scratch drawing that LVS refused 11% (section on the frontend layout), and the loads and links were already lowered by 18% for the schematic's bandwidth. The CI run of the model commit gives gain-bandwidth products of 4.47 × 217 = 970 MHz at slow_cold, 4.15 × 247 = 1025 MHz at typical and 3.89 × 283 = 1100 MHz at fast_hot (full rate, ``frontend_dc`` and ``frontend_ac``, extracted). The rows ask for 350 MHz with a gain of at least 3.5 at every corner.
+
+The replica loop holds a fixed load drop, so the bandwidth of a preamplifier output is I/(2π · drop · C) and its gain is (g_m/I) · drop. The fast_hot gain of 3.89 allows the drop to fall by 10% at most. The power row allows the frontend 1.73 mW more at typical (15 against 13.27 mW), which is 18% more current. With both, and with g_m/I held constant, which favours the design, slow_cold reaches 217 × 1.18 / 0.9 = 284 MHz. The input pairs' drains are about half of the devices' capacitance at an output, and shrinking the input devices by a third would spend the margin of the threshold-sigma row (1.57 against 2.0 mV) and bring about 10% more, so about 315 MHz. The full-rate bandwidth row is therefore out of reach with the drawn wiring and the present power and gain rows, and its best figure stays that of the CI run, 217 MHz at slow_cold.
+
+The low-power row is different. Its power margin is 11% of current (4 against 3.71 mW), and a separate, lower drop target in low-power mode (the low-power gain at fast_hot is 4.41) with smaller input devices would reach about 90 to 100 MHz at slow_cold by the same estimate. That needs a mode switch in the replica's reference divider and a new drawing of the input quads, which were not attempted, so that row stays open. The delay step between direct and interpolated outputs comes from the wiring of the link nodes, and was not measured for the three drawings, so it stays open too.

@@ -74,7 +74,7 @@ Every figure below comes from the `signoff run` that `make test` made when `.ci/
 | Encoder setup and hold slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 0.565, 0.214 ns | | | encoder_flow (routed) |
 | Encoder routing and antenna violations | 0 | 0 | | | encoder_flow (routed) |
 
-With 10 mismatch samples the worst threshold error of ladder and frontend is 0.193 LSB and the worst threshold INL 0.232 LSB, comparators not included (stretch rows, read from the model testbench's block runs). The model and the transistors agree within 0.04 dB on the 64-conversion sine at typical, with both records sampled at the same instant and with the same ideal SNDR (30.38 dB). The SNDR rows hold with margin on the extracted frontend, but the frontend's own bandwidth, delay-match and dynamic-error rows do not. The wiring of the drawn interpolation network adds about as much capacitance as its devices, so the extracted array reaches about 60% of the schematic's bandwidth (368 to 490 MHz on the schematic). The dynamic threshold error, as defined, also counts the frontend's gain droop at the input frequency, which costs a sine almost nothing. With a least-squares common gain taken out it is 0.107 to 0.217 LSB rms on the extracted frontend. The design notes give every attempt and its figures.
+With 10 mismatch samples the worst threshold error of ladder and frontend is 0.193 LSB and the worst threshold INL 0.232 LSB, comparators not included (stretch rows, read from the model testbench's block runs). The model and the transistors agree within 0.04 dB on the 64-conversion sine at typical, with both records sampled at the same instant and with the same ideal SNDR (30.38 dB). The SNDR rows hold with margin on the extracted frontend, but the frontend's own bandwidth, delay-match and dynamic-error rows do not. The wiring of the drawn interpolation network adds about as much capacitance as its devices, so the extracted array reaches about 60% of the schematic's bandwidth (368 to 490 MHz on the schematic). Within the power and gain rows the full-rate bandwidth is out of reach with this wiring (about 315 MHz at slow_cold by estimate), while the low-power bandwidth and the delay step still have an untried path (design notes, section on the frontend bandwidth). The dynamic threshold error, as defined, also counts the frontend's gain droop at the input frequency, which costs a sine almost nothing. With a least-squares common gain taken out it is 0.107 to 0.217 LSB rms on the extracted frontend. The design notes give every attempt and its figures.
 
 ## Using it
 
