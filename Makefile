@@ -102,11 +102,11 @@ DATASHEET := $(BUILD)/datasheet
 .PHONY: datasheet
 datasheet:
 	@mkdir -p $(DATASHEET) doc/plots
-	$(PYTHON) scripts/results_table.py doc/results.rst \
+	$(PYTHON) scripts/results_table.py table doc/results.rst \
 	  signoff/teaflash.toml=$(SIGNOFF_RUN)/teaflash/spec/table.md signoff/frontend.toml=$(SIGNOFF_RUN)/frontend/spec/table.md
 	$(PYTHON) scripts/plot_datasheet.py spectrum $(SIGNOFF_RUN)/teaflash/spec/agreement/typical doc/plots/spectrum.png \
 	  --title "64 conversions, 96.9 MHz at 200 MS/s, typical (agreement testbench)"
-	sample=$$($(PYTHON) scripts/plot_datasheet.py worst-sample $(SIGNOFF_RUN)/teaflash/spec/values.csv inl) && \
+	sample=$$($(PYTHON) scripts/results_table.py worst-sample $(SIGNOFF_RUN)/teaflash/spec/values.csv inl) && \
 	  $(PYTHON) scripts/plot_datasheet.py linearity $(SIGNOFF_RUN)/teaflash/spec/model/typical_sample_$$sample/ramp_codes.txt \
 	  doc/plots/linearity.png --title "Mismatch sample $$sample of 10 (largest INL), typical, model"
 	signoff sim $(SIGNOFF_CONFIG) model --corner typical --samples 0 --at lowpower=1 --out $(DATASHEET)/lowpower -j 1

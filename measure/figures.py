@@ -28,6 +28,18 @@ def spectrum_figures(codes, cycles):
     return 10 * np.log10(signal / others.sum()), 10 * np.log10(signal / others.max())
 
 
+def spectrum_dbfs(codes, full_scale=CODES / 2):
+    """One-sided power spectrum of a code record in dB against a full-scale sine, bins 1 to N/2."""
+    codes = np.asarray(codes, dtype=float)
+    count = len(codes)
+    if count < 8:
+        raise MeasureError(f"{count} samples, too few for a spectrum")
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(count + 1) // 2] *= 2
+    reference = (full_scale ** 2 / 2) * count ** 2
+    return 10 * np.log10(np.maximum(power[1:], 1e-30) / reference)
+
+
 def average_power(time, power, start, stop):
     """Time average of power between start and stop, trapezoidal."""
     if not time[0] <= start < stop <= time[-1]:

@@ -13,22 +13,12 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import linearity, signals  # noqa: E402
+from measure import figures, linearity, signals  # noqa: E402
 from measure.model_bench import read_codes  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
 SIZE = (6.4, 3.4)
 DPI = 100
-
-
-def spectrum_dbfs(codes):
-    """One-sided spectrum of a code record in dB against a full-scale sine, without the DC bin."""
-    codes = np.asarray(codes, dtype=float)
-    count = len(codes)
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power[1:(count + 1) // 2] *= 2
-    full_scale = (16 ** 2 / 2) * count ** 2
-    return 10 * np.log10(np.maximum(power[1:], 1e-20) / full_scale)
 
 
 def printed(log, name):
@@ -51,8 +41,8 @@ def plot_spectrum(options):
     folder = Path(options.agreement)
     _, indices, codes = signals.sampled_codes(read_table(folder / "sine.txt"), options.skip)
     chosen = indices[-options.conversions:]
-    transistors = spectrum_dbfs(codes[-options.conversions:])
-    model = spectrum_dbfs(read_codes(folder / "agreement_codes.txt")[chosen])
+    transistors = figures.spectrum_dbfs(codes[-options.conversions:])
+    model = figures.spectrum_dbfs(read_codes(folder / "agreement_codes.txt")[chosen])
 
     figure, axes = plt.subplots(figsize=SIZE)
     # The record is odd-symmetric, so the even bins are empty: draw only the bins that hold power.
@@ -129,17 +119,6 @@ def plot_power(options):
     save(figure, options.output)
 
 
-def print_worst_sample(options):
-    """Number of the mismatch sample with the largest value of a row in a sign-off values.csv."""
-    import csv
-    with open(options.values, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if row["row"] == options.row and " sample " in row["where"]]
-    if not rows:
-        raise SystemExit(f"plot_datasheet: {options.values} has no samples of row {options.row}")
-    worst = max(rows, key=lambda row: float(row["value"]))
-    print(worst["where"].rsplit(" sample ", 1)[1])
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="draw the datasheet plots from runs")
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -171,11 +150,6 @@ def main(arguments=None):
     power.add_argument("output")
     power.add_argument("--title", default="")
     power.set_defaults(run=plot_power)
-
-    worst = commands.add_parser("worst-sample")
-    worst.add_argument("values", help="values.csv of a sign-off run")
-    worst.add_argument("row")
-    worst.set_defaults(run=print_worst_sample)
 
     options = parser.parse_args(arguments)
     options.run(options)

@@ -2,6 +2,7 @@
 """Datasheet results table"""
 
 import argparse
+import csv
 import re
 import sys
 import tomllib
@@ -89,12 +90,20 @@ def cell(text):
     return text if text else "not measured"
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="write the datasheet's results table from sign-off runs")
-    parser.add_argument("output")
-    parser.add_argument("pairs", nargs="+", help="CONFIG=TABLE, a configuration and the table.md of its run")
-    options = parser.parse_args(arguments)
+def worst_sample(values, row):
+    """Number of the mismatch sample with the largest value of a row in a sign-off values.csv."""
+    with open(values, newline="") as handle:
+        rows = [entry for entry in csv.DictReader(handle) if entry.get("row") == row and " sample " in entry.get("where", "")]
+    if not rows:
+        raise SystemExit(f"results_table: {values} has no samples of row {row}")
+    try:
+        worst = max(rows, key=lambda entry: float(entry["value"]))
+        return int(worst["where"].rsplit(" sample ", 1)[1])
+    except ValueError:
+        raise SystemExit(f"results_table: {values} holds a value or sample of row {row} that is not a number") from None
 
+
+def write_table(options):
     lines = [HEADER]
     for pair in options.pairs:
         config, _, table_path = pair.partition("=")
@@ -121,6 +130,21 @@ def main(arguments=None):
                          f"     - {bench}, {SOURCES[bench]}\n")
     Path(options.output).write_text("".join(lines))
     print(f"results_table: wrote {options.output}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="read the tables of a sign-off run for the datasheet")
+    commands = parser.add_subparsers(dest="command", required=True)
+    table = commands.add_parser("table", help="write the results table")
+    table.add_argument("output")
+    table.add_argument("pairs", nargs="+", help="CONFIG=TABLE, a configuration and the table.md of its run")
+    table.set_defaults(run=write_table)
+    worst = commands.add_parser("worst-sample", help="print the mismatch sample with the largest value of a row")
+    worst.add_argument("values", help="values.csv of a sign-off run")
+    worst.add_argument("row")
+    worst.set_defaults(run=lambda options: print(worst_sample(options.values, options.row)))
+    options = parser.parse_args(arguments)
+    options.run(options)
 
 
 if __name__ == "__main__":
