@@ -101,7 +101,7 @@ At power-up the replica bias loop must settle before the codes are valid. The ta
 Input drive
 -----------
 
-The figures assume a driver of 50 Ohm per side. Each input pin loads the driver with the gates of twenty input devices and their wiring. With the other pin driven in antiphase, the input capacitance of one pin is 1.42 to 1.73 pF at typical and full rate, and 1.35 to 1.80 pF over the corners and modes (``frontend_ac`` of the CI run, extracted frontend, printed as input_cap_min_ff and input_cap_max_ff over the 31 thresholds). It changes with the input level because the input pairs of the preamplifiers near the input are on while those far from it are off. With 50 Ohm this gives an input pole near 2 GHz, and the change of capacitance over the input range moves the input's delay by about 15 ps. Both are included in every whole-converter figure and in the model, which carries the input pole. A driver of higher impedance adds a phase error that grows with frequency, so keep its output impedance at 50 Ohm or below up to the input band.
+The figures assume a driver of 50 Ohm per side. Each input pin loads the driver with the gates of twenty input devices and their wiring. With the other pin driven in antiphase, the input capacitance of one pin is 1.42 to 1.73 pF at typical and full rate, and 1.35 to 1.80 pF over the corners and modes (``frontend_ac`` of the CI run, extracted frontend, printed as input_cap_min_ff and input_cap_max_ff over the 31 thresholds). It changes with the input level because the input pairs of the preamplifiers near the input are on while those far from it are off. With 50 Ohm this gives an input pole near 2 GHz, and the change of capacitance over the input range moves the input's delay by about 50 Ohm × 0.3 pF = 15 ps. Both are included in every whole-converter figure and in the model, which carries the input pole. A driver of higher impedance adds a phase error that grows with frequency, so keep its output impedance at 50 Ohm or below up to the input band.
 
 Reference drive
 ---------------
