@@ -9,14 +9,20 @@ THRESHOLDS = -0.4 + LSB * np.arange(1, 32)
 CODES = 32
 
 
-def spectrum_figures(codes, cycles):
-    """(SNDR, SFDR) in dB of a coherent record, with the signal in bin cycles."""
+def one_sided_power(codes):
+    """One-sided power spectrum of a record with its mean removed, bins 0 to N/2, and the record's length."""
     codes = np.asarray(codes, dtype=float)
     count = len(codes)
     if count < 8:
         raise MeasureError(f"{count} samples, too few for a spectrum")
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power[1:(count + 1) // 2] *= 2
+    return power, count
+
+
+def spectrum_figures(codes, cycles):
+    """(SNDR, SFDR) in dB of a coherent record, with the signal in bin cycles."""
+    power, _ = one_sided_power(codes)
     power[0] = 0
     strongest = int(np.argmax(power))
     if strongest != cycles:
@@ -30,12 +36,7 @@ def spectrum_figures(codes, cycles):
 
 def spectrum_dbfs(codes, full_scale=CODES / 2):
     """One-sided power spectrum of a code record in dB against a full-scale sine, bins 1 to N/2."""
-    codes = np.asarray(codes, dtype=float)
-    count = len(codes)
-    if count < 8:
-        raise MeasureError(f"{count} samples, too few for a spectrum")
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power[1:(count + 1) // 2] *= 2
+    power, count = one_sided_power(codes)
     reference = (full_scale ** 2 / 2) * count ** 2
     return 10 * np.log10(np.maximum(power[1:], 1e-30) / reference)
 

@@ -42,6 +42,15 @@ def log(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
+def run_timed(command, folder, log_name):
+    """Run a simulator in folder, keep its output in log_name, and return the result and its CPU seconds."""
+    start = os.times()
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    end = os.times()
+    (Path(folder) / log_name).write_text(result.stdout + result.stderr)
+    return result, end.children_user + end.children_system - start.children_user - start.children_system
+
+
 def wire_loads(nets):
     """Lines of the converter's estimated wire loads whose net starts with one of the names and a digit, or is one of them."""
     pattern = re.compile(r"^(%s)\d*$" % "|".join(nets))
@@ -85,11 +94,7 @@ class Blocks:
         (self.folder / "block.spice").write_text("\n".join(block) + "\n")
         shutil.copyfile(DECKS / f"{deck}.sp", self.folder / f"{deck}.sp")
         log(f"running block deck {deck}")
-        start = os.times()
-        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=self.folder, capture_output=True, text=True)
-        end = os.times()
-        (self.folder / f"{deck}.log").write_text(result.stdout + result.stderr)
-        seconds = end.children_user + end.children_system - start.children_user - start.children_system
+        result, seconds = run_timed(["ngspice", "-b", f"{deck}.sp"], self.folder, f"{deck}.log")
         self.times[deck] = seconds
         if result.returncode != 0 or re.search(r"^Error|fatal", result.stdout + result.stderr, re.M):
             raise MeasureError(f"block deck {deck} failed, see {self.folder / (deck + '.log')}")
@@ -167,11 +172,7 @@ class Model:
         command = ["vvp", "-n", str(self.binary), f"+parameters={self.parameters}", f"+codes={codes}",
                    f"+fclk_mhz={self.fclk_mhz}", f"+step_ns={step:.9g}", *arguments]
         log(f"running the model on the {name} record")
-        start = os.times()
-        result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
-        end = os.times()
-        (self.folder / f"{name}_model.log").write_text(result.stdout + result.stderr)
-        self.times[name] = end.children_user + end.children_system - start.children_user - start.children_system
+        result, self.times[name] = run_timed(command, self.folder, f"{name}_model.log")
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or "error" in result.stderr.lower():
             raise MeasureError(f"the model failed on the {name} record, see {name}_model.log")
         log(f"the {name} record took {self.times[name]:.1f} CPU-s")
@@ -291,11 +292,7 @@ def transistor_sine(folder):
     text = [deck[0], ".include header.spice", ".include cells.spice", cells, *deck[1:]]
     (folder / "sine.sp").write_text("\n".join(text) + "\n")
     log("running the sine deck on the transistors")
-    start = os.times()
-    result = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True)
-    end = os.times()
-    (folder / "sine.log").write_text(result.stdout + result.stderr)
-    seconds = end.children_user + end.children_system - start.children_user - start.children_system
+    result, seconds = run_timed(["ngspice", "-b", "sine.sp"], folder, "sine.log")
     if result.returncode != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small", result.stdout + result.stderr, re.M):
         raise MeasureError(f"the sine deck failed, see {folder / 'sine.log'}")
     log(f"the sine deck took {seconds:.1f} CPU-s")
