@@ -26,7 +26,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout layout-picture
 
-layout: $(LAYOUT)/frontend.gds
+layout: $(LAYOUT)/frontend.gds $(LAYOUT)/comparator_bank.gds
 
 $(LAYOUT)/frontend.gds: layout/frontend.tcl
 	@mkdir -p $(LAYOUT)
@@ -35,6 +35,15 @@ $(LAYOUT)/frontend.gds: layout/frontend.tcl
 	  $(abspath layout/frontend.tcl) < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -a '^frontend:' $(LAYOUT)/magic.log
 	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/magic.log"; exit 1; }
+
+# draw the comparator bank in Magic
+$(LAYOUT)/comparator_bank.gds: layout/comparator_bank.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && BANK_GDS=comparator_bank.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/comparator_bank.tcl) < /dev/null > bank_magic.log 2>&1 || { tail -20 bank_magic.log; exit 1; }
+	@grep -a '^comparator_bank:' $(LAYOUT)/bank_magic.log
+	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/bank_magic.log"; exit 1; }
 
 # render the datasheet picture of the frontend
 layout-picture: $(LAYOUT)/frontend.gds scripts/render_layout.py
