@@ -28,7 +28,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUT)/frontend.gds $(LAYOUT)/comparator_bank.gds
 
-$(LAYOUT)/frontend.gds: layout/frontend.tcl
+$(LAYOUT)/frontend.gds: layout/frontend.tcl layout/draw.tcl
 	@mkdir -p $(LAYOUT)
 	rm -f $@
 	cd $(LAYOUT) && FRONTEND_GDS=frontend.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -37,7 +37,7 @@ $(LAYOUT)/frontend.gds: layout/frontend.tcl
 	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/magic.log"; exit 1; }
 
 # draw the comparator bank in Magic
-$(LAYOUT)/comparator_bank.gds: layout/comparator_bank.tcl
+$(LAYOUT)/comparator_bank.gds: layout/comparator_bank.tcl layout/draw.tcl
 	@mkdir -p $(LAYOUT)
 	rm -f $@
 	cd $(LAYOUT) && BANK_GDS=comparator_bank.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -45,9 +45,10 @@ $(LAYOUT)/comparator_bank.gds: layout/comparator_bank.tcl
 	@grep -a '^comparator_bank:' $(LAYOUT)/bank_magic.log
 	@test -s $@ || { echo "Magic wrote no $@, see $(LAYOUT)/bank_magic.log"; exit 1; }
 
-# render the datasheet picture of the frontend
-layout-picture: $(LAYOUT)/frontend.gds scripts/render_layout.py
-	$(KLAYOUT_PYTHON) scripts/render_layout.py $< doc/frontend_layout.png --width 1400
+# render the datasheet picture of the frontend with the bank above it
+layout-picture: $(LAYOUT)/frontend.gds $(LAYOUT)/comparator_bank.gds scripts/render_layout.py
+	$(KLAYOUT_PYTHON) scripts/render_layout.py doc/layout.png --width 1400 \
+	  $(LAYOUT)/frontend.gds:frontend $(LAYOUT)/comparator_bank.gds:comparator_bank
 
 # netlist leaf cells
 $(NETLIST)/%.spice: xschem/%.sch
@@ -79,9 +80,10 @@ sim: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/frontend.toml; frontend=$$?; \
+	signoff run signoff/comparator_bank.toml; bank=$$?; \
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	test $$frontend -eq 0 && exit $$status; exit $$frontend
+	test $$frontend -eq 0 || exit $$frontend; test $$bank -eq 0 || exit $$bank; exit $$status
 
 # run the shortest bench of each block at the corner crossings, two simulations at a time
 # The dynamic error runs at full rate only, where it is larger, to keep the target near an hour.
@@ -132,3 +134,13 @@ datasheet:
 
 clean:
 	rm -rf $(BUILD)
+
+# run the agreement testbench at typical at 40.6 and 71.9 MHz (13 and 23 cycles in 64 conversions)
+.PHONY: agreement-frequencies long-sine
+agreement-frequencies: all
+	signoff sim $(SIGNOFF_CONFIG) agreement --corner typical --at cycles=13,23 --out $(BUILD)/agreement_frequencies -j 1
+
+# compare a 256-conversion transistor sine at typical (123 cycles, 96.1 MHz) with the model on the same source and edges
+# It takes about 35 CPU-minutes, so CI does not run it.
+long-sine: all
+	signoff sim $(SIGNOFF_CONFIG) agreement --corner typical --at conversions=256 --at cycles=123 --out $(BUILD)/long_sine -j 1

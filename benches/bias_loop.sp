@@ -2,7 +2,7 @@ replica bias loop gain and operating point
 
 .include ../build/netlist/ladder.spice
 .include ../spice/frontend.spice
-.include ../spice/comparator.spice
+.include ../spice/comparator_bank.spice
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8

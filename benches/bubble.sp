@@ -2,9 +2,7 @@ teaflash bubble correction and encoder
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/comparator.spice
-.include ../spice/correction.spice
-.include ../build/netlist/clock_driver.spice
+.include ../spice/comparator_bank.spice
 .include ../build/netlist/encoder.spice
 
 .param vdd=1.8
@@ -24,56 +22,53 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 1n 0 1.1n {vdd})
 rrst rst_source rst_n 50
 
-xclock dvdd vss clk clk_sample clk_correct clk_encode clock_driver
-
 * The word sequence of each input is written into its source by the control section below.
-.subckt driven_comparator dvdd vss clk reference t tb
+.subckt driven_input reference inp inn
 vin source 0 pwl(0 {vcm-swing})
 rinp source inp 50
 rinn reference inn 50
-xcomparator dvdd vss clk inp inn t tb comparator
-.ends driven_comparator
+.ends driven_input
 
-* set each comparator 50 mV above or below its reference
+* set each column 50 mV above or below its reference
 vreference reference 0 {vcm}
-xinput1 dvdd vss clk_sample reference t1 tb1 driven_comparator
-xinput2 dvdd vss clk_sample reference t2 tb2 driven_comparator
-xinput3 dvdd vss clk_sample reference t3 tb3 driven_comparator
-xinput4 dvdd vss clk_sample reference t4 tb4 driven_comparator
-xinput5 dvdd vss clk_sample reference t5 tb5 driven_comparator
-xinput6 dvdd vss clk_sample reference t6 tb6 driven_comparator
-xinput7 dvdd vss clk_sample reference t7 tb7 driven_comparator
-xinput8 dvdd vss clk_sample reference t8 tb8 driven_comparator
-xinput9 dvdd vss clk_sample reference t9 tb9 driven_comparator
-xinput10 dvdd vss clk_sample reference t10 tb10 driven_comparator
-xinput11 dvdd vss clk_sample reference t11 tb11 driven_comparator
-xinput12 dvdd vss clk_sample reference t12 tb12 driven_comparator
-xinput13 dvdd vss clk_sample reference t13 tb13 driven_comparator
-xinput14 dvdd vss clk_sample reference t14 tb14 driven_comparator
-xinput15 dvdd vss clk_sample reference t15 tb15 driven_comparator
-xinput16 dvdd vss clk_sample reference t16 tb16 driven_comparator
-xinput17 dvdd vss clk_sample reference t17 tb17 driven_comparator
-xinput18 dvdd vss clk_sample reference t18 tb18 driven_comparator
-xinput19 dvdd vss clk_sample reference t19 tb19 driven_comparator
-xinput20 dvdd vss clk_sample reference t20 tb20 driven_comparator
-xinput21 dvdd vss clk_sample reference t21 tb21 driven_comparator
-xinput22 dvdd vss clk_sample reference t22 tb22 driven_comparator
-xinput23 dvdd vss clk_sample reference t23 tb23 driven_comparator
-xinput24 dvdd vss clk_sample reference t24 tb24 driven_comparator
-xinput25 dvdd vss clk_sample reference t25 tb25 driven_comparator
-xinput26 dvdd vss clk_sample reference t26 tb26 driven_comparator
-xinput27 dvdd vss clk_sample reference t27 tb27 driven_comparator
-xinput28 dvdd vss clk_sample reference t28 tb28 driven_comparator
-xinput29 dvdd vss clk_sample reference t29 tb29 driven_comparator
-xinput30 dvdd vss clk_sample reference t30 tb30 driven_comparator
-xinput31 dvdd vss clk_sample reference t31 tb31 driven_comparator
+xinput1 reference inp1 inn1 driven_input
+xinput2 reference inp2 inn2 driven_input
+xinput3 reference inp3 inn3 driven_input
+xinput4 reference inp4 inn4 driven_input
+xinput5 reference inp5 inn5 driven_input
+xinput6 reference inp6 inn6 driven_input
+xinput7 reference inp7 inn7 driven_input
+xinput8 reference inp8 inn8 driven_input
+xinput9 reference inp9 inn9 driven_input
+xinput10 reference inp10 inn10 driven_input
+xinput11 reference inp11 inn11 driven_input
+xinput12 reference inp12 inn12 driven_input
+xinput13 reference inp13 inn13 driven_input
+xinput14 reference inp14 inn14 driven_input
+xinput15 reference inp15 inn15 driven_input
+xinput16 reference inp16 inn16 driven_input
+xinput17 reference inp17 inn17 driven_input
+xinput18 reference inp18 inn18 driven_input
+xinput19 reference inp19 inn19 driven_input
+xinput20 reference inp20 inn20 driven_input
+xinput21 reference inp21 inn21 driven_input
+xinput22 reference inp22 inn22 driven_input
+xinput23 reference inp23 inn23 driven_input
+xinput24 reference inp24 inn24 driven_input
+xinput25 reference inp25 inn25 driven_input
+xinput26 reference inp26 inn26 driven_input
+xinput27 reference inp27 inn27 driven_input
+xinput28 reference inp28 inn28 driven_input
+xinput29 reference inp29 inn29 driven_input
+xinput30 reference inp30 inn30 driven_input
+xinput31 reference inp31 inn31 driven_input
 
-* resolve the words through correction and encoder
-xcorrection dvdd vss clk_correct
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31
+* resolve the words through the bank and the encoder
+xbank dvdd vss clk
++ inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inp9 inp10 inp11 inp12 inp13 inp14 inp15 inp16 inp17 inp18 inp19 inp20 inp21 inp22 inp23 inp24 inp25 inp26 inp27 inp28 inp29 inp30 inp31
++ inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8 inn9 inn10 inn11 inn12 inn13 inn14 inn15 inn16 inn17 inn18 inn19 inn20 inn21 inn22 inn23 inn24 inn25 inn26 inn27 inn28 inn29 inn30 inn31
 + onehot1 onehot2 onehot3 onehot4 onehot5 onehot6 onehot7 onehot8 onehot9 onehot10 onehot11 onehot12 onehot13 onehot14 onehot15 onehot16 onehot17 onehot18 onehot19 onehot20 onehot21 onehot22 onehot23 onehot24 onehot25 onehot26 onehot27 onehot28 onehot29 onehot30 onehot31
-+ correction
++ clk_encode comparator_bank
 
 xencoder dvdd vss clk_encode rst_n onehot1 onehot2 onehot3 onehot4 onehot5 onehot6 onehot7 onehot8 onehot9 onehot10 onehot11 onehot12 onehot13 onehot14 onehot15 onehot16 onehot17 onehot18 onehot19 onehot20 onehot21 onehot22 onehot23 onehot24 onehot25 onehot26 onehot27 onehot28 onehot29 onehot30 onehot31
 + code0 code1 code2 code3 code4 encoder
@@ -87,7 +82,7 @@ xencoder dvdd vss clk_encode rst_n onehot1 onehot2 onehot3 onehot4 onehot5 oneho
 compose last_words values 31 0 16 15 1 30 5 31 31 0
 let words = 42
 
-* write the word sequence of each comparator into its source
+* write the word sequence of each column into its source
 let k = 1
 while k <= 31
   let wave = vector(2 + 4*(words - 1))
@@ -122,13 +117,11 @@ while k <= 31
   let k = k + 1
 end
 
-* save the clock, the code and every comparator output
-save v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(clk_correct) v(onehot21) v(dvdd)
-set columns = ( v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) )
+* save the clock, the code and every comparator output inside the bank
+save v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(xbank.clk_correct) v(onehot21) v(dvdd)
 let k = 1
 while k <= 31
-  save v(t{$&k})
-  set columns = ( $columns v(t{$&k}) )
+  save v(xbank.t{$&k})
   let k = k + 1
 end
 
@@ -138,15 +131,23 @@ run
 * with all five encoder trees, as it rises for word 23 and falls for word 24. The measures
 * stay in this section, because a .meas line makes batch ngspice run the transient twice.
 let half = v(dvdd)[0]/2
-meas tran correction_rise trig v(clk_correct) val=$&half td=118.5n rise=1 targ v(onehot21) val=$&half td=118.5n rise=1
-meas tran correction_fall trig v(clk_correct) val=$&half td=123.5n rise=1 targ v(onehot21) val=$&half td=123.5n fall=1
+meas tran correction_rise trig v(xbank.clk_correct) val=$&half td=118.5n rise=1 targ v(onehot21) val=$&half td=118.5n rise=1
+meas tran correction_fall trig v(xbank.clk_correct) val=$&half td=123.5n rise=1 targ v(onehot21) val=$&half td=123.5n fall=1
 let correction_delay_ps = correction_rise*1e12
 if correction_fall > correction_rise
   let correction_delay_ps = correction_fall*1e12
 end
 print correction_delay_ps
 
+* write the comparator outputs under their own names
 linearize
+set columns = ( v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) )
+let k = 1
+while k <= 31
+  let t{$&k} = v(xbank.t{$&k})
+  set columns = ( $columns v(t{$&k}) )
+  let k = k + 1
+end
 set wr_singlescale
 set wr_vecnames
 wrdata bubble.txt $columns

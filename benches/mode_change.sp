@@ -2,7 +2,7 @@ teaflash bias settling after a mode change
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/ladder.spice
 .include ../spice/frontend.spice
-.include ../spice/comparator.spice
+.include ../spice/comparator_bank.spice
 
 .param vdd=1.8
 
@@ -28,38 +28,12 @@ xfront avdd 0 lp vinp vinn r0 r2 r4 r6 r8 r10 r12 r14 r16 r18 r20 r22 r24 r26 r2
 + outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outp9 outp10 outp11 outp12 outp13 outp14 outp15 outp16 outp17 outp18 outp19 outp20 outp21 outp22 outp23 outp24 outp25 outp26 outp27 outp28 outp29 outp30 outp31
 + outn1 outn2 outn3 outn4 outn5 outn6 outn7 outn8 outn9 outn10 outn11 outn12 outn13 outn14 outn15 outn16 outn17 outn18 outn19 outn20 outn21 outn22 outn23 outn24 outn25 outn26 outn27 outn28 outn29 outn30 outn31 frontend
 
-* load the outputs with comparators, clock held low
-xcmp1 dvdd 0 0 outp1 outn1 t1 tb1 comparator
-xcmp2 dvdd 0 0 outp2 outn2 t2 tb2 comparator
-xcmp3 dvdd 0 0 outp3 outn3 t3 tb3 comparator
-xcmp4 dvdd 0 0 outp4 outn4 t4 tb4 comparator
-xcmp5 dvdd 0 0 outp5 outn5 t5 tb5 comparator
-xcmp6 dvdd 0 0 outp6 outn6 t6 tb6 comparator
-xcmp7 dvdd 0 0 outp7 outn7 t7 tb7 comparator
-xcmp8 dvdd 0 0 outp8 outn8 t8 tb8 comparator
-xcmp9 dvdd 0 0 outp9 outn9 t9 tb9 comparator
-xcmp10 dvdd 0 0 outp10 outn10 t10 tb10 comparator
-xcmp11 dvdd 0 0 outp11 outn11 t11 tb11 comparator
-xcmp12 dvdd 0 0 outp12 outn12 t12 tb12 comparator
-xcmp13 dvdd 0 0 outp13 outn13 t13 tb13 comparator
-xcmp14 dvdd 0 0 outp14 outn14 t14 tb14 comparator
-xcmp15 dvdd 0 0 outp15 outn15 t15 tb15 comparator
-xcmp16 dvdd 0 0 outp16 outn16 t16 tb16 comparator
-xcmp17 dvdd 0 0 outp17 outn17 t17 tb17 comparator
-xcmp18 dvdd 0 0 outp18 outn18 t18 tb18 comparator
-xcmp19 dvdd 0 0 outp19 outn19 t19 tb19 comparator
-xcmp20 dvdd 0 0 outp20 outn20 t20 tb20 comparator
-xcmp21 dvdd 0 0 outp21 outn21 t21 tb21 comparator
-xcmp22 dvdd 0 0 outp22 outn22 t22 tb22 comparator
-xcmp23 dvdd 0 0 outp23 outn23 t23 tb23 comparator
-xcmp24 dvdd 0 0 outp24 outn24 t24 tb24 comparator
-xcmp25 dvdd 0 0 outp25 outn25 t25 tb25 comparator
-xcmp26 dvdd 0 0 outp26 outn26 t26 tb26 comparator
-xcmp27 dvdd 0 0 outp27 outn27 t27 tb27 comparator
-xcmp28 dvdd 0 0 outp28 outn28 t28 tb28 comparator
-xcmp29 dvdd 0 0 outp29 outn29 t29 tb29 comparator
-xcmp30 dvdd 0 0 outp30 outn30 t30 tb30 comparator
-xcmp31 dvdd 0 0 outp31 outn31 t31 tb31 comparator
+* load the outputs with the comparator bank, clock held low
+xbank dvdd 0 0
++ outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outp9 outp10 outp11 outp12 outp13 outp14 outp15 outp16 outp17 outp18 outp19 outp20 outp21 outp22 outp23 outp24 outp25 outp26 outp27 outp28 outp29 outp30 outp31
++ outn1 outn2 outn3 outn4 outn5 outn6 outn7 outn8 outn9 outn10 outn11 outn12 outn13 outn14 outn15 outn16 outn17 outn18 outn19 outn20 outn21 outn22 outn23 outn24 outn25 outn26 outn27 outn28 outn29 outn30 outn31
++ onehot1 onehot2 onehot3 onehot4 onehot5 onehot6 onehot7 onehot8 onehot9 onehot10 onehot11 onehot12 onehot13 onehot14 onehot15 onehot16 onehot17 onehot18 onehot19 onehot20 onehot21 onehot22 onehot23 onehot24 onehot25 onehot26 onehot27 onehot28 onehot29 onehot30 onehot31
++ clk_encode comparator_bank
 
 .option num_threads=1
 

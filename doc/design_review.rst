@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading the kit's models and by hand calculation, and a second reading of the plan and the specification added cases S1 and S2. Every failing case from R1 to S2 was found on paper. Cases D1 to D5 were found on the netlists and waveforms of the first converter, by rerunning its sine testbench with the comparator inputs saved, with other inputs and with ideal elements in place of parts of the circuit. Cases P1 to P5 were found by reading the plan that answered them, with hand calculations and short numerical checks on the sine record. The last column names the testbench row (in ``signoff/teaflash.toml`` or the locked limits) that now covers the case.
+The plan was reviewed before any circuit existed, by reading the kit's models and by hand calculation, and a second reading of the plan and the specification added cases S1 and S2. Every failing case from R1 to S2 was found on paper. Cases D1 to D5 were found on the netlists and waveforms of the first converter, by rerunning its sine testbench with the comparator inputs saved, with other inputs and with ideal elements in place of parts of the circuit. Cases P1 to P5 were found by reading the plan that answered them, with hand calculations and short numerical checks on the sine record. Cases X1 to X3 were found on the netlists and waveforms of the converter with the drawn frontend, by refitting every sine record of a CI run and rerunning the converter at crossings, on other mismatch seeds and at other input frequencies. Case Q4 was found by reading the plan for drawing the comparator bank. The last column names the testbench row (in ``signoff/teaflash.toml`` or the locked limits) that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
      - serious
      - CI is budgeted at about 180 CPU-minutes. The clock duty cycle is judged on the bubble testbench and a short midscale deck, every simulation uses the KLU solver, and the DC sweeps use coarser steps.
      - The CPU-minutes and wall time of the last CI run, recorded in the README
+   * - X1
+     - The sine post compared the codes with an ideal quantizer of the input at the clock edges, while the converter samples about 300 ps earlier and sees the input through the frontend's gain at the input frequency. On 64 conversions the ideal SNDR moves by up to 1 dB with that instant, so the loss read -0.77 to +0.17 dB over the corners, which is estimator noise.
+     - serious
+     - The sine post fits one common gain and delay, the pair at which an ideal quantizer best explains the codes in rms input-referred code error, and prints the gain, the delay, the residual code error and the ideal SNDR and loss at that gain and instant. A run without the ladder's tap capacitors shows that the loss row can fail.
+     - ``sndr_loss_200`` (sine testbench, every corner), and the tests of the fit
+   * - X2
+     - The agreement testbench read the gap only when the two records' ideal SNDRs agreed within 0.2 dB. On 64 conversions a few picoseconds of instant move the ideal SNDR by tenths of a dB, so at 71.9 MHz a correct model stopped the row.
+     - serious
+     - The gap is read when the two effective instants agree within a quarter of 1/(N f_in), and both ideal SNDRs are printed at one common instant for information. ``make agreement-frequencies`` runs the agreement at two more input frequencies.
+     - ``model_agreement``, and the record of the two frequencies in ``doc/model.rst``
+   * - X3
+     - The README and the datasheet gave the 64-conversion SNDR alone, which stands up to 1.4 dB above an ideal quantizer at the same instant and 0.3 to 0.8 dB above the model's 4096-point record.
+     - minor
+     - The model's 4096-point SNDR and ENOB at each corner stand beside the 64-conversion transistor figure, with the spread of a 64-point record stated. ``make long-sine`` compares a 256-conversion transistor record with the model on the same source and edges.
+     - The README and datasheet, and the record of the long sine in ``doc/model.rst``
+   * - Q4
+     - Once every row simulates the extracted comparator bank, a planted fault that patches only a SPICE file of the bank no longer reaches the netlist that runs, or breaks LVS.
+     - serious
+     - A fault inside a drawn block patches its schematic and its Magic script together, and its build redraws the layout, so that LVS matches and the extracted netlist carries the slip.
+     - The fault ``bubble_input_miswired`` of ``signoff/teaflash.toml`` (row ``bubble_correction``)

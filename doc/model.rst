@@ -42,7 +42,7 @@ Time is in ns and voltages are differential. Preamplifiers 2 to 17 are modelled,
 
 Each pole is advanced with its input taken as the parabola through its last three values, which is exact for such an input, so the step follows the input and not the time constant. The model advances the chains only at each clock edge, up to the sampling instants, in at most 40 steps a cycle of the input.
 
-The block runs are plain ngspice decks in ``benches/model/``, which include the corner's header and the cells that signoff supplies, and the converter's estimated wire loads of the nets that each deck contains (``spice/wire_loads.spice``).
+The block runs are plain ngspice decks in ``benches/model/``, which include the corner's header and the cells that signoff supplies, and the converter's estimated wire loads of the nets between blocks that each deck contains (``spice/wire_loads.spice``). Every deck drives the comparators through the inputs of ``comparator_bank``, so the block runs simulate the same bank netlist as the converter, extracted once the bank is drawn. The bank's own wiring (t, tb, clk_sample and clk_correct) comes with that netlist.
 
 .. list-table::
    :header-rows: 1
@@ -54,13 +54,13 @@ The block runs are plain ngspice decks in ``benches/model/``, which include the 
      - ladder and frontend, the input ramped over 0.8 V up and down again in 0.8 us
      - the transfer of every output, read as the mean of the two directions
    * - ``frontend_ac.sp``
-     - ladder, frontend and 31 comparators with the clock low, the input at each of the 16 thresholds of preamplifiers 2 to 17
+     - ladder, frontend and the comparator bank with the clock low, the input at each of the 16 thresholds of preamplifiers 2 to 17
      - direct output, tap difference and pin voltage from 1 MHz to 10 GHz
    * - ``comparator.sp``
-     - clock driver, 31 comparators and the correction cells
+     - the comparator bank, each input pair driven by one instance of the subcircuit ``probe``, which holds that comparator's offset estimate and ramp crossing time
      - offsets, sampling instants and the clock edges at the pin and at clk_sample
    * - ``kickback.sp``
-     - ladder, frontend, clock driver, 31 clocked comparators and the correction cells, static input
+     - ladder, frontend and the clocked comparator bank, static input
      - the change of every comparator input just before the fourth clock edge
 
 Testbenches
@@ -77,9 +77,11 @@ Testbenches
      - ``dnl_lsb`` and ``inl_lsb`` (code density, end-point line), ``sndr_db``, ``sfdr_dbc``, and the block figures ``threshold_rms_mv``, ``threshold_error_lsb``, ``threshold_inl_lsb``, ``gain_min`` and ``offset_sigma_mv``
    * - ``agreement``
      - block runs, the kickback deck, the sine deck on the transistors, and the model on the same source and the transistors' clock edges
-     - ``sndr_gap_db``, both records' SNDR and ideal SNDR, and the instant after the clock edge at which an ideal quantizer of the source best explains each record's codes
+     - ``sndr_gap_db``, and for each record its SNDR, the gain and delay of the ideal quantizer of the source that best explains its codes (``*_gain_db``, ``*_delay_ps``), the code error left (``*_code_error_rms_lsb``, ``*_code_error_worst_lsb``), the ideal SNDR at that gain and delay, and the ideal SNDR at the mean of the two delays (``*_ideal_common_db``)
 
-The agreement testbench reads the gap only when both records sample the input at the same instant. Their ideal SNDRs must agree within 0.2 dB, and their instants within half of 1/(64 f_in) (81 ps), because instants that far apart sample the same set of phases of a coherent 64-point record. Otherwise it prints no gap and fails.
+Each record's gain and delay are fitted as the sine testbench fits them: the pair for which an ideal quantizer of gain times the source, taken at the clock edge plus the delay, gives the least rms code error, searched over one period of the input. The agreement testbench reads the gap only when the two delays agree within a quarter of 1/(N f_in) (40 ps for 64 conversions at 96.9 MHz). Delays 1/(N f_in) apart sample the same set of input phases in another order, so a quarter of that step tells a true match from an aliased one. Otherwise it prints its figures, prints no gap and fails. The ideal SNDRs are printed for information only, because on 64 conversions a few picoseconds of delay move them by tenths of a dB.
+
+The record length and input frequency follow ``SIGNOFF_CONVERSIONS`` and ``SIGNOFF_CYCLES`` (64 and 31 by default), which ``signoff sim ... agreement --at conversions=N --at cycles=M`` sets. The cycles must be prime to the conversions and fewer than half of them.
 
 The model takes its parameters at the input frequency of its testbench, and the tanh, poles and high-pass hold at any frequency. To sweep SNDR against input frequency for the datasheet, run
 
@@ -182,7 +184,43 @@ Every figure below comes from ``signoff sim signoff/teaflash.toml model --corner
 
 An ideal quantizer of the same sine gives 30.92 dB. The model at typical loses 0.59 dB to it, nearly all through the feedthrough into the ladder taps: scratch runs of the model on the parameters of the typical run give 30.98 dB with the feedthrough taken out, and 31.18 dB with the output poles taken out.
 
-At typical, the agreement testbench gives 31.119 dB on the transistors and 31.156 dB on the model, a gap of 0.037 dB. Both ideal SNDRs are 30.384 dB, the instants that best explain the codes lie 380 and 378 ps before the clock edge, and 2 of the 64 codes differ. The kickback that a conversion leaves at the comparator inputs is at most 0.037 LSB at the thresholds within 2 LSB of the input.
+At typical (``signoff sim signoff/teaflash.toml agreement --corner typical``, frontend extracted, ladder, comparator bank and encoder from their schematics), the agreement testbench gives 31.119 dB on the transistors and 31.389 dB on the model, a gap of 0.270 dB, and 4 of the 64 codes differ. The fitted gains are −0.565 and −0.517 dB and the delays −381.8 and −402.5 ps, 20.6 ps apart against the 40 ps allowed. Both delays are taken from the source, so they include the 80 ps input pole ahead of the pins, which the sine testbench's fit to the pin voltage does not see (−299 ps). The code error left is 0.003 LSB rms on the transistors and zero on the model. The ideal SNDRs are 31.214 and 31.389 dB at each record's own gain and delay, and 31.241 and 31.552 dB at the common delay of −392.1 ps. The kickback that a conversion leaves at the comparator inputs is at most 0.036 LSB at the thresholds within 2 LSB of the input.
+
+Longer record and other input frequencies
+-----------------------------------------
+
+A 64-conversion record is a poor estimate of SNDR. An ideal quantizer of the −0.5 dBFS source reads anything from 30.3 to 31.7 dB on 64 conversions at 96.9 MHz, depending on where the samples fall within one phase step of 1/(64 f_in) (161 ps), and 29.6 to 32.0 dB at the typical effective gain of −0.51 dB. The transistor figure of the sine testbench can therefore stand up to about 1 dB above or below what a long record gives, and the model's 4096-point figure is the better estimate of the converter's SNDR.
+
+``make long-sine`` runs the agreement testbench on 256 conversions of 123 cycles (96.09 MHz) at typical, outside CI. The run below (``signoff sim signoff/teaflash.toml agreement --corner typical --at conversions=256 --at cycles=123``) simulated the frontend extracted from its layout and the ladder, comparator bank and encoder from their schematics. The transistor sine took 1207 CPU-s (4.6 CPU-s a conversion).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - transistors
+     - model
+   * - SNDR, dB
+     - 30.48
+     - 30.40
+   * - effective gain, dB
+     - −0.526
+     - −0.544
+   * - effective delay, ps
+     - −399.4
+     - −395.6
+   * - code error left, rms and worst, LSB
+     - 0.010, 0.078
+     - 0.004, 0.033
+   * - ideal SNDR at that gain and delay, dB
+     - 30.63
+     - 30.41
+   * - ideal SNDR at the common delay of −397.5 ps, dB
+     - 30.64
+     - 30.43
+
+The gap is 0.084 dB, and 12 of the 256 codes differ. On 256 conversions the transistors lose 0.15 dB to the ideal quantizer at their own gain and delay, and the model 0.01 dB.
+
+``make agreement-frequencies`` runs the agreement testbench at 13 and 23 cycles in 64 conversions (40.6 and 71.9 MHz). At 71.9 MHz (``--at cycles=23``, same netlists as above) the transistors give 31.037 dB and the model 30.764 dB, a gap of 0.273 dB, with 6 codes different. The gains are −0.346 and −0.400 dB, the delays −413.8 and −409.7 ps (4.2 ps apart), and the ideal SNDRs at the common delay 31.037 and 31.113 dB. The run at 40.6 MHz has not been made yet.
 
 In low-power mode (``signoff sim signoff/teaflash.toml model --corner typical --samples 0 --at lowpower=1``, 50 MS/s and 24.18 MHz) the model gives 31.18 dB of SNDR, 43.40 dBc of SFDR, a DNL of 0.033 LSB and an INL of 0.069 LSB, and its block runs give a threshold error of 0.108 LSB, a threshold INL of 0.070 LSB and a smallest gain of 4.68, with preamplifier poles of 1880 to 2164 ps.
 

@@ -81,29 +81,86 @@ def corrected_code(word):
     return int(hot[0]) if len(hot) else 0
 
 
-def code_errors(codes, inputs):
-    """How far each input lies outside the ideal input range of its code, in LSB (0 inside)."""
+def outside(codes, inputs):
+    """How far each input lies outside the ideal input range of its code, in LSB (0 inside).
+
+    inputs may hold one row of inputs for each trial, each row as long as codes."""
     codes, inputs = np.asarray(codes), np.asarray(inputs, dtype=float)
-    if codes.shape != inputs.shape or codes.size == 0:
+    if codes.ndim != 1 or inputs.shape[-1:] != codes.shape or codes.size == 0:
         raise MeasureError("codes and inputs differ in length or are empty")
-    if np.any(codes < 0) or np.any(codes >= CODES):
-        raise MeasureError(f"a code lies outside 0 to {CODES - 1}")
+    if not np.issubdtype(codes.dtype, np.integer) or np.any(codes < 0) or np.any(codes >= CODES):
+        raise MeasureError(f"a code is not a whole number from 0 to {CODES - 1}")
+    if not np.all(np.isfinite(inputs)):
+        raise MeasureError("an input is not a finite number")
     bounds = np.concatenate([[-np.inf], THRESHOLDS, [np.inf]])
     below = np.maximum(bounds[codes] - inputs, 0)
     above = np.maximum(inputs - bounds[codes + 1], 0)
     return (below + above) / LSB
 
 
-def effective_delay(codes, source, edges, delays):
-    """Delay after the clock edges at which the ideal quantizer of the source best explains the codes.
+def code_errors(codes, inputs):
+    """How far each input lies outside the ideal input range of its code, in LSB (0 inside)."""
+    if np.shape(codes) != np.shape(inputs):
+        raise MeasureError("codes and inputs differ in length or are empty")
+    return outside(codes, inputs)
 
-    The delay of least rms code error is taken, the middle one where a run of delays ties."""
-    delays = np.asarray(delays, dtype=float)
-    if delays.size == 0:
-        raise MeasureError("no delays to search")
-    edges = np.asarray(edges, dtype=float)
-    errors = np.array([np.sqrt(np.mean(code_errors(codes, source(edges + delay)) ** 2)) for delay in delays])
-    least = errors.min()
-    ties = np.nonzero(errors <= least + 1e-12)[0]
-    run = ties[ties - ties[0] == np.arange(len(ties))]
-    return float(delays[run[len(run) // 2]]), float(least)
+
+# common gain and delay search
+GAINS = (0.5, 1.25)
+GAIN_STEP = 0.005
+PHASE_STEPS = 2048              # coarse delay steps in one input period
+REFINE = 20                     # fine grid points in each coarse step
+TIE = 1e-9                      # LSB
+
+
+def error_table(codes, signal, edges, gains, delays):
+    """Rms code error of gain x signal(edges + delay), one row a gain and one column a delay."""
+    inputs = signal(np.asarray(edges)[None, :] + np.asarray(delays)[:, None])
+    return np.array([np.sqrt(np.mean(outside(codes, gain * inputs) ** 2, axis=1)) for gain in gains])
+
+
+def common_gain_delay(codes, signal, edges, frequency, earliest=-0.75, gains=GAINS):
+    """(gain, delay, rms, worst) of the one gain and delay after the clock edges at which an ideal
+    quantizer of gain x signal best explains the codes, errors in LSB.
+
+    The delay is searched over one period of the input from earliest periods on, and the gain
+    within gains. Where several points tie, as on a record that an ideal quantizer made, the
+    middle of the tied points is taken."""
+    codes, edges = np.asarray(codes), np.asarray(edges, dtype=float)
+    if codes.size < 8 or edges.shape != codes.shape:
+        raise MeasureError(f"{codes.size} codes and {edges.size} edges, too few or unequal for a fit")
+    if not (frequency > 0 and np.isfinite(frequency)):
+        raise MeasureError(f"the input frequency {frequency} is not a positive number")
+
+    # search one input period on a coarse grid
+    delay_step = 1 / (frequency * PHASE_STEPS)
+    delays = (earliest / frequency) + delay_step * np.arange(PHASE_STEPS)
+    gain_grid = np.arange(gains[0], gains[1] + GAIN_STEP / 2, GAIN_STEP)
+    table = error_table(codes, signal, edges, gain_grid, delays)
+    row, column = np.unravel_index(np.argmin(table), table.shape)
+    if row in (0, len(gain_grid) - 1):
+        raise MeasureError(f"the best gain lies at the end of the search, {gain_grid[row]:.3f}")
+    gain, delay = gain_grid[row], delays[column]
+
+    # refine around the best point, widening the window while the tied points reach its edge
+    span = 2
+    for _ in range(6):
+        fine_gains = gain + GAIN_STEP * span / (2 * REFINE) * np.arange(-2 * REFINE, 2 * REFINE + 1)
+        fine_delays = delay + delay_step * span / (2 * REFINE) * np.arange(-2 * REFINE, 2 * REFINE + 1)
+        table = error_table(codes, signal, edges, fine_gains, fine_delays)
+        rows, columns = np.nonzero(table <= table.min() + TIE)
+        gain, delay = fine_gains[rows].mean(), fine_delays[columns].mean()
+        edge = len(fine_gains) - 1
+        if rows.min() > 0 and rows.max() < edge and columns.min() > 0 and columns.max() < edge:
+            break
+        span *= 2
+    else:
+        raise MeasureError("the best gain and delay are not enclosed after widening the search six times")
+
+    # fall back to the nearest tied point where the middle of the ties does not tie
+    errors = outside(codes, gain * signal(edges + delay))
+    if np.sqrt(np.mean(errors ** 2)) > table.min() + TIE:
+        nearest = np.argmin(((fine_gains[rows] - gain) / GAIN_STEP) ** 2 + ((fine_delays[columns] - delay) / delay_step) ** 2)
+        gain, delay = fine_gains[rows[nearest]], fine_delays[columns[nearest]]
+        errors = outside(codes, gain * signal(edges + delay))
+    return float(gain), float(delay), float(np.sqrt(np.mean(errors ** 2))), float(errors.max())

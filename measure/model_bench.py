@@ -20,12 +20,14 @@ MODEL_SOURCES = ["model/ladder_model.sv", "model/preamp_model.sv", "model/compar
                  "model/model_input.sv", "model/correction_model.sv", "rtl/encoder.sv",
                  "model/teaflash_model.sv", "model/teaflash_model_tb.sv"]
 
-# nets of each block deck that carry an estimated wire load, by name without the index
-CLOCK_NETS = ("clk", "clk_sample", "clk_correct", "clk_encode")
+# nets between blocks in each block deck that carry an estimated wire load, by name without the index
+# The bank's own wiring (t, tb, clk_sample, clk_correct) comes with the bank's netlist.
+BANK_INNER_NETS = ("xbank.t", "xbank.tb", "xbank.clk_sample", "xbank.clk_correct")
+BANK_NETS = ("clk", "clk_encode", "onehot", *BANK_INNER_NETS)
 WIRED_NETS = {"frontend_dc": ("r", "outp", "outn", "tail_gate"),
-              "frontend_ac": ("r", "outp", "outn", "tail_gate", "t", "tb"),
-              "comparator": (*CLOCK_NETS, "t", "tb", "onehot"),
-              "kickback": ("r", "outp", "outn", "tail_gate", *CLOCK_NETS, "t", "tb", "onehot")}
+              "frontend_ac": ("r", "outp", "outn", "tail_gate", "clk_encode", "onehot", *BANK_INNER_NETS),
+              "comparator": BANK_NETS,
+              "kickback": ("r", "outp", "outn", "tail_gate", *BANK_NETS)}
 
 # sine near Nyquist and slow ramp of the model records
 SINE_CONVERSIONS = 4096
@@ -53,19 +55,14 @@ def run_timed(command, folder, log_name):
 
 def wire_loads(nets):
     """Lines of the converter's estimated wire loads whose net starts with one of the names and a digit, or is one of them."""
-    pattern = re.compile(r"^(%s)\d*$" % "|".join(nets))
+    pattern = re.compile(r"^(%s)\d*$" % "|".join(re.escape(net) for net in nets))
     lines = []
-    for line in (ROOT / "spice" / "wire_loads.spice").read_text().splitlines():
+    text = "\n".join((ROOT / "spice" / name).read_text() for name in ("wire_loads.spice", "bank_wire_loads.spice"))
+    for line in text.splitlines():
         words = line.split()
         if len(words) >= 4 and line[0].lower() == "c" and pattern.match(words[1]):
             lines.append(line)
     return lines
-
-
-def correction_cells():
-    """The correction array subcircuit, without its include of the schematic netlist that signoff supplies."""
-    text = (ROOT / "spice" / "correction.spice").read_text().splitlines()
-    return "\n".join(line for line in text if not line.lower().startswith(".include")) + "\n"
 
 
 class Blocks:
@@ -85,7 +82,6 @@ class Blocks:
                 raise MeasureError(f"no file {source}")
             if source.resolve() != (self.folder / name).resolve():
                 shutil.copyfile(source, self.folder / name)
-        (self.folder / "correction_cells.spice").write_text(correction_cells())
 
     def run(self, deck):
         """Run one block deck with its wire loads, and return its CPU time in seconds."""
@@ -235,14 +231,12 @@ def model_bench(options):
     return results
 
 
-# transistor sine record of the agreement bench, as the sine deck runs it
+# transistor sine record of the agreement bench, as the sine deck runs it unless SIGNOFF_CONVERSIONS or SIGNOFF_CYCLES is set
 AGREEMENT_CONVERSIONS = 64
 AGREEMENT_CYCLES = 31
 AGREEMENT_SKIP = 4
-CELL_NETLISTS = ("ladder", "frontend", "comparator", "bubble_and3", "clock_driver", "encoder")
-IDEAL_AGREEMENT_DB = 0.2
+CELL_NETLISTS = ("ladder", "frontend", "comparator_bank", "comparator", "bubble_and3", "clock_driver", "encoder")
 KICKBACK_INPUT = 0.0075         # V, static input of the kickback deck
-DELAY_SEARCH_NS = (-2.0, 1.0, 0.001)
 
 
 def expanded(path, seen=()):
@@ -266,6 +260,18 @@ def expanded(path, seen=()):
     return "\n".join(lines) + "\n"
 
 
+def with_parameters(deck, values):
+    """The deck with each named .param set to its new value, every name found exactly once."""
+    lines = deck.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(r"(?<![\w.])%s\s*=\s*[^\s{]+" % re.escape(name), re.I)
+        found = [index for index, line in enumerate(lines) if line.lower().startswith(".param") and pattern.search(line)]
+        if len(found) != 1:
+            raise MeasureError(f"the deck sets .param {name} {len(found)} times, expected once")
+        lines[found[0]] = pattern.sub(f"{name}={value}", lines[found[0]])
+    return "\n".join(lines) + "\n"
+
+
 def kit_cells(deck, netlist):
     """Subcircuits of the kit's standard cells that the deck instantiates and the netlist lacks."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist, re.M | re.I))
@@ -284,14 +290,14 @@ def kit_cells(deck, netlist):
     return "\n".join(found) + "\n"
 
 
-def transistor_sine(folder):
+def transistor_sine(folder, conversions, cycles):
     """Run the sine deck on the transistors of this corner, and return its record and CPU time."""
-    deck = expanded(ROOT / "benches" / "sine.sp")
+    deck = with_parameters(expanded(ROOT / "benches" / "sine.sp"), {"conversions": conversions, "cycles": cycles})
     cells = kit_cells(deck, (folder / "cells.spice").read_text())
     deck = deck.splitlines()
     text = [deck[0], ".include header.spice", ".include cells.spice", cells, *deck[1:]]
     (folder / "sine.sp").write_text("\n".join(text) + "\n")
-    log("running the sine deck on the transistors")
+    log(f"running the sine deck on the transistors, {conversions} conversions of {cycles} cycles")
     result, seconds = run_timed(["ngspice", "-b", "sine.sp"], folder, "sine.log")
     if result.returncode != 0 or re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small", result.stdout + result.stderr, re.M):
         raise MeasureError(f"the sine deck failed, see {folder / 'sine.log'}")
@@ -299,18 +305,32 @@ def transistor_sine(folder):
     return read_table(folder / "sine.txt"), seconds
 
 
-def record_figures(codes, source, edges, cycles):
-    """SNDR of a record, and the ideal SNDR at the delay after the clock edges that best explains its codes."""
+def record_figures(codes, source, edges, cycles, frequency):
+    """SNDR of a record, and the gain, delay, code error and ideal SNDR of the ideal quantizer that best explains it."""
     sndr = figures.spectrum_figures(codes, cycles)[0]
-    delay, error = figures.effective_delay(codes, source, edges, np.arange(*DELAY_SEARCH_NS) * 1e-9)
-    ideal = figures.spectrum_figures(figures.ideal_codes(source(edges + delay)), cycles)[0]
-    return sndr, ideal, delay, error
+    gain, delay, rms, worst = figures.common_gain_delay(codes, source, edges, frequency)
+    ideal = figures.spectrum_figures(figures.ideal_codes(gain * source(edges + delay)), cycles)[0]
+    return {"sndr_db": sndr, "ideal_sndr_db": ideal, "gain": gain, "delay": delay, "code_error_rms_lsb": rms,
+            "code_error_worst_lsb": worst}
+
+
+def record_length():
+    """Conversions and cycles of the agreement record, odd cycles prime to the conversions."""
+    try:
+        conversions = int(float(os.environ.get("SIGNOFF_CONVERSIONS") or AGREEMENT_CONVERSIONS))
+        cycles = int(float(os.environ.get("SIGNOFF_CYCLES") or AGREEMENT_CYCLES))
+    except ValueError:
+        raise MeasureError("SIGNOFF_CONVERSIONS or SIGNOFF_CYCLES is not a number") from None
+    if conversions < 32 or not 0 < cycles < conversions / 2 or math.gcd(conversions, cycles) != 1:
+        raise MeasureError(f"{cycles} cycles in {conversions} conversions is not a coherent record of 32 conversions or more")
+    return conversions, cycles
 
 
 def agreement_bench(options):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    conversions, cycles = record_length()
     fclk_mhz = 200.0
-    frequency = AGREEMENT_CYCLES / AGREEMENT_CONVERSIONS * fclk_mhz * 1e6
+    frequency = cycles / conversions * fclk_mhz * 1e6
     amplitude = 2 * 0.8 * 10 ** (-0.5 / 20) / 4
     source = sine_source(amplitude, frequency)
 
@@ -327,12 +347,13 @@ def agreement_bench(options):
     near = np.abs(thresholds - KICKBACK_INPUT) <= 2 * figures.LSB
 
     # run the transistors and read their codes as the sine post does
-    table, sine_seconds = transistor_sine(folder)
+    table, sine_seconds = transistor_sine(folder, conversions, cycles)
     edges, indices, codes = signals.sampled_codes(table, AGREEMENT_SKIP)
-    if len(codes) < AGREEMENT_CONVERSIONS:
-        raise MeasureError(f"{len(codes)} transistor conversions, {AGREEMENT_CONVERSIONS} needed")
-    chosen = indices[-AGREEMENT_CONVERSIONS:]
-    transistor = record_figures(codes[-AGREEMENT_CONVERSIONS:], source, edges[chosen], AGREEMENT_CYCLES)
+    if len(codes) < conversions:
+        raise MeasureError(f"{len(codes)} transistor conversions, {conversions} needed")
+    chosen = indices[-conversions:]
+    codes = codes[-conversions:]
+    transistor = record_figures(codes, source, edges[chosen], cycles, frequency)
 
     # run the model with the same source and the transistors' clock edges
     model = Model(folder, parameters, 1e-6 / float(np.median(np.diff(edges))))
@@ -340,33 +361,49 @@ def agreement_bench(options):
                                           f"+clock_start_ns={edges[0] * 1e9:.9g}",
                                           f"+conversions={chosen[-1] + 1}", "+skip=0"],
                             model.step(1e9 / frequency / STEPS_PER_CYCLE))
-    modelled = record_figures(model_codes[chosen], source, edges[chosen], AGREEMENT_CYCLES)
+    if len(model_codes) <= chosen[-1]:
+        raise MeasureError(f"the model wrote {len(model_codes)} conversions, {chosen[-1] + 1} needed")
+    model_codes = model_codes[chosen]
+    modelled = record_figures(model_codes, source, edges[chosen], cycles, frequency)
 
-    results = {"transistor_sndr_db": transistor[0], "model_sndr_db": modelled[0],
-               "transistor_ideal_sndr_db": transistor[1], "model_ideal_sndr_db": modelled[1],
-               "ideal_gap_db": abs(transistor[1] - modelled[1]),
-               "transistor_delay_ps": transistor[2] * 1e12, "model_delay_ps": modelled[2] * 1e12,
-               "instant_gap_ps": abs(transistor[2] - modelled[2]) * 1e12,
-               "transistor_code_error_lsb": transistor[3], "model_code_error_lsb": modelled[3],
-               "codes_differing": int(np.sum(model_codes[chosen] != codes[-AGREEMENT_CONVERSIONS:])),
-               "kickback_lsb": float(np.max(np.abs(kickback[near]))),
-               "kickback_far_lsb": float(np.max(np.abs(kickback))),
-               "sample_delay_rise_ps": block_figures["sample_delay_rise_ps"],
-               "sample_delay_fall_ps": block_figures["sample_delay_fall_ps"],
-               "sine_cpu_s": sine_seconds, "model_cpu_s": model.times["agreement"]}
+    # quantize both gains at one common instant, for information
+    common = (transistor["delay"] + modelled["delay"]) / 2
+    at_common = [figures.spectrum_figures(figures.ideal_codes(record["gain"] * source(edges[chosen] + common)), cycles)[0]
+                 for record in (transistor, modelled)]
+
+    results = {"sine_frequency_mhz": frequency / 1e6, "conversions": conversions,
+               "transistor_sndr_db": transistor["sndr_db"], "model_sndr_db": modelled["sndr_db"]}
+    for name, record in (("transistor", transistor), ("model", modelled)):
+        results.update({f"{name}_gain_db": 20 * math.log10(record["gain"]), f"{name}_delay_ps": record["delay"] * 1e12,
+                        f"{name}_ideal_sndr_db": record["ideal_sndr_db"],
+                        f"{name}_code_error_rms_lsb": record["code_error_rms_lsb"],
+                        f"{name}_code_error_worst_lsb": record["code_error_worst_lsb"]})
+    results.update({"common_delay_ps": common * 1e12, "transistor_ideal_common_db": at_common[0],
+                    "model_ideal_common_db": at_common[1],
+                    "instant_gap_ps": abs(transistor["delay"] - modelled["delay"]) * 1e12,
+                    "codes_differing": int(np.sum(model_codes != codes)),
+                    "kickback_lsb": float(np.max(np.abs(kickback[near]))),
+                    "kickback_far_lsb": float(np.max(np.abs(kickback))),
+                    "sample_delay_rise_ps": block_figures["sample_delay_rise_ps"],
+                    "sample_delay_fall_ps": block_figures["sample_delay_fall_ps"],
+                    "sine_cpu_s": sine_seconds, "model_cpu_s": model.times["agreement"]})
     for deck, seconds in blocks.times.items():
         results[f"{deck}_cpu_s"] = seconds
     print_figures(results)
 
     # read the gap only where both records sample the input at the same instant
-    # Instants a multiple of 1/(conversions fin) apart sample the same set of phases and give the same
-    # ideal SNDR, so the instants themselves must also lie within half of that step.
-    alias_step = 1 / (AGREEMENT_CONVERSIONS * frequency)
-    if results["ideal_gap_db"] > IDEAL_AGREEMENT_DB or results["instant_gap_ps"] * 1e-12 > alias_step / 2:
-        raise MeasureError(f"the ideal SNDRs of the two records differ by {results['ideal_gap_db']:.3f} dB (at most "
-                           f"{IDEAL_AGREEMENT_DB} dB) and their instants by {results['instant_gap_ps']:.0f} ps (at most "
-                           f"{alias_step / 2 * 1e12:.0f} ps), so the model does not sample at the transistors' instant")
-    return {"sndr_gap_db": abs(transistor[0] - modelled[0])}
+    # Instants 1/(conversions fin) apart sample the same set of input phases in another order, so a
+    # quarter of that step separates a true match from an aliased one.
+    limit = instant_limit(conversions, frequency)
+    if abs(transistor["delay"] - modelled["delay"]) > limit:
+        raise MeasureError(f"the effective instants of the two records differ by {results['instant_gap_ps']:.1f} ps, "
+                           f"more than {limit * 1e12:.1f} ps, so the model does not sample at the transistors' instant")
+    return {"sndr_gap_db": abs(transistor["sndr_db"] - modelled["sndr_db"])}
+
+
+def instant_limit(conversions, frequency):
+    """Largest difference of effective instants at which two records of a coherent sine are compared."""
+    return 1 / (4 * conversions * frequency)
 
 
 def coherent_cycles(frequency, fclk, conversions):

@@ -61,6 +61,17 @@ def sampled_inputs(table, edges, indices):
     return sample(time, difference, edges[indices])
 
 
+def input_signal(table):
+    """Differential input at the pins as a function of time, for instants of any shape within the record."""
+    time = column(table, "time")
+    difference = column(table, "v(vinp)") - column(table, "v(vinn)")
+
+    def signal(instants):
+        instants = np.asarray(instants, dtype=float)
+        return sample(time, difference, instants.ravel()).reshape(instants.shape)
+    return signal
+
+
 def sampled_words(table, edges, indices, positions=31):
     """Thermometer words at the correction cells, one row a sample, column k - 1 for t[k]."""
     time, clock = column(table, "time"), column(table, "v(clk)")

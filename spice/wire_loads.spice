@@ -1,7 +1,7 @@
 * Estimated wire loads of teaflash
 
-* Kit-free capacitors for wiring that is not drawn, at 0.1 fF/um of assumed length. The input
-* and bias lines inside the frontend come from its extracted layout.
+* Kit-free capacitors for wiring that is not drawn, at 0.1 fF/um of assumed length. The wiring
+* inside the frontend comes from its extracted layout.
 
 * ladder taps up to the frontend pins
 cwire_r2 r2 vss 6f $ 60 um
@@ -86,69 +86,6 @@ cwire_outp30 outp30 vss 4f $ 40 um
 cwire_outn30 outn30 vss 4f $ 40 um
 cwire_outp31 outp31 vss 4f $ 40 um
 cwire_outn31 outn31 vss 4f $ 40 um
-* comparators to correction cells
-cwire_t1 t1 vss 3f $ 30 um
-cwire_tb1 tb1 vss 2f $ 20 um
-cwire_t2 t2 vss 3f $ 30 um
-cwire_tb2 tb2 vss 2f $ 20 um
-cwire_t3 t3 vss 3f $ 30 um
-cwire_tb3 tb3 vss 2f $ 20 um
-cwire_t4 t4 vss 3f $ 30 um
-cwire_tb4 tb4 vss 2f $ 20 um
-cwire_t5 t5 vss 3f $ 30 um
-cwire_tb5 tb5 vss 2f $ 20 um
-cwire_t6 t6 vss 3f $ 30 um
-cwire_tb6 tb6 vss 2f $ 20 um
-cwire_t7 t7 vss 3f $ 30 um
-cwire_tb7 tb7 vss 2f $ 20 um
-cwire_t8 t8 vss 3f $ 30 um
-cwire_tb8 tb8 vss 2f $ 20 um
-cwire_t9 t9 vss 3f $ 30 um
-cwire_tb9 tb9 vss 2f $ 20 um
-cwire_t10 t10 vss 3f $ 30 um
-cwire_tb10 tb10 vss 2f $ 20 um
-cwire_t11 t11 vss 3f $ 30 um
-cwire_tb11 tb11 vss 2f $ 20 um
-cwire_t12 t12 vss 3f $ 30 um
-cwire_tb12 tb12 vss 2f $ 20 um
-cwire_t13 t13 vss 3f $ 30 um
-cwire_tb13 tb13 vss 2f $ 20 um
-cwire_t14 t14 vss 3f $ 30 um
-cwire_tb14 tb14 vss 2f $ 20 um
-cwire_t15 t15 vss 3f $ 30 um
-cwire_tb15 tb15 vss 2f $ 20 um
-cwire_t16 t16 vss 3f $ 30 um
-cwire_tb16 tb16 vss 2f $ 20 um
-cwire_t17 t17 vss 3f $ 30 um
-cwire_tb17 tb17 vss 2f $ 20 um
-cwire_t18 t18 vss 3f $ 30 um
-cwire_tb18 tb18 vss 2f $ 20 um
-cwire_t19 t19 vss 3f $ 30 um
-cwire_tb19 tb19 vss 2f $ 20 um
-cwire_t20 t20 vss 3f $ 30 um
-cwire_tb20 tb20 vss 2f $ 20 um
-cwire_t21 t21 vss 3f $ 30 um
-cwire_tb21 tb21 vss 2f $ 20 um
-cwire_t22 t22 vss 3f $ 30 um
-cwire_tb22 tb22 vss 2f $ 20 um
-cwire_t23 t23 vss 3f $ 30 um
-cwire_tb23 tb23 vss 2f $ 20 um
-cwire_t24 t24 vss 3f $ 30 um
-cwire_tb24 tb24 vss 2f $ 20 um
-cwire_t25 t25 vss 3f $ 30 um
-cwire_tb25 tb25 vss 2f $ 20 um
-cwire_t26 t26 vss 3f $ 30 um
-cwire_tb26 tb26 vss 2f $ 20 um
-cwire_t27 t27 vss 3f $ 30 um
-cwire_tb27 tb27 vss 2f $ 20 um
-cwire_t28 t28 vss 3f $ 30 um
-cwire_tb28 tb28 vss 2f $ 20 um
-cwire_t29 t29 vss 3f $ 30 um
-cwire_tb29 tb29 vss 2f $ 20 um
-cwire_t30 t30 vss 3f $ 30 um
-cwire_tb30 tb30 vss 2f $ 20 um
-cwire_t31 t31 vss 3f $ 30 um
-cwire_tb31 tb31 vss 2f $ 20 um
 * correction cells to encoder
 cwire_onehot1 onehot1 vss 12f $ 120 um
 cwire_onehot2 onehot2 vss 12f $ 120 um
@@ -181,10 +118,12 @@ cwire_onehot28 onehot28 vss 12f $ 120 um
 cwire_onehot29 onehot29 vss 12f $ 120 um
 cwire_onehot30 onehot30 vss 12f $ 120 um
 cwire_onehot31 onehot31 vss 12f $ 120 um
-* clock spine and branches
+* clock in and encoder clock out
 cwire_clk clk vss 5f $ 50 um
-cwire_clk_sample clk_sample vss 45f $ 450 um
-cwire_clk_correct clk_correct vss 45f $ 450 um
 cwire_clk_encode clk_encode vss 15f $ 150 um
 * bias_out and bias_in meet 5 um apart on the frontend's top edge
 cwire_tail_gate tail_gate vss 1f $ 10 um
+
+
+* nets inside the schematic bank
+.include bank_wire_loads.spice

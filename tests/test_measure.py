@@ -134,30 +134,92 @@ def test_record_codes_come_back_in_order(tmp_path):
 
 
 # whole records through the command
+def sine_record(path, gain=1.0, delay=0.0, codes_of=None, count=68, cycles=31, conversions=64, points=100, power=None):
+    """A converter record of a smooth coherent sine whose codes quantize gain x input at delay after each edge.
+
+    The grid puts each clock edge midway between two points, so the edges read back exactly."""
+    frequency = cycles / conversions / PERIOD
+    amplitude = 0.4 * 10 ** (-0.5 / 20)
+    edges = (np.arange(count + 3) + 0.5) * PERIOD
+    time = (np.arange((count + 3.4) * points) + 0.5) * PERIOD / points
+    phase = (time / PERIOD - 0.5) % 1
+    clock = np.where((phase < 0.5) & (time > PERIOD / 2), 1.8, 0.0)
+    source = lambda instants: amplitude * np.sin(2 * np.pi * frequency * np.asarray(instants) + 0.3)
+    codes = figures.ideal_codes(gain * source(edges[:count] + delay))
+    if codes_of:
+        codes = codes_of(codes)
+
+    # show the code of sample n from edge n + 2 to edge n + 3
+    latest = np.floor(time / PERIOD - 0.5).astype(int)
+    shown = np.where((latest >= 2) & (latest - 2 < count), codes[np.clip(latest - 2, 0, count - 1)], 0)
+    columns = {"time": time, "v(clk)": clock}
+    for bit in range(5):
+        columns[f"v(code{bit})"] = 1.8 * ((shown >> bit) & 1)
+    columns["v(vinp)"] = 1.1 + source(time) / 2
+    columns["v(vinn)"] = 1.1 - source(time) / 2
+    columns["power"] = power(time) if power else np.full_like(time, 1e-3)
+    with open(path, "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        np.savetxt(stream, np.column_stack(list(columns.values())), fmt="%.12e")
+    return path, codes[-conversions:]
+
+
 def test_sine_record(tmp_path):
-    inputs = coherent_sine()
-    path = write_record(tmp_path / "sine.txt", quantize(inputs), inputs, power=lambda time: 2e-3 + 1e-3 * np.sin(2 * np.pi * time / PERIOD))
-    result = run_post("sine", path, "--conversions", 64, "--cycles", 31)
+    path, codes = sine_record(tmp_path / "sine.txt", power=lambda time: 2e-3 + 1e-3 * np.sin(2 * np.pi * time / PERIOD))
+    result = run_post("sine", path, "--conversions", 64, "--cycles", 31, "--skip", 4)
     assert result.returncode == 0, result.stderr
     values = printed(result)
     assert values["power_mw"] == pytest.approx(2.0, rel=0.01)
-    assert values["sndr_db"] == pytest.approx(figures.spectrum_figures(quantize(inputs), 31)[0], abs=1e-3)
+    assert values["sndr_db"] == pytest.approx(figures.spectrum_figures(codes, 31)[0], abs=1e-3)
     assert values["conversions"] == 64
 
 
-def test_sine_loss_to_ideal_quantizer(tmp_path):
-    inputs = coherent_sine()
-    ideal = figures.spectrum_figures(quantize(inputs), 31)[0]
-    values = printed(run_post("sine", write_record(tmp_path / "ideal.txt", quantize(inputs), inputs), "--conversions", 64, "--cycles", 31))
-    assert values["ideal_sndr_db"] == pytest.approx(ideal, abs=1e-3)
+@pytest.mark.parametrize("gain, delay", [(0.95, -300e-12), (1.02, 200e-12)])
+def test_sine_fit_recovers_gain_and_delay(tmp_path, gain, delay):
+    path, codes = sine_record(tmp_path / "sine.txt", gain, delay)
+    values = printed(run_post("sine", path, "--conversions", 64, "--cycles", 31, "--skip", 4))
+    assert values["effective_gain_db"] == pytest.approx(20 * np.log10(gain), abs=0.05)
+    assert values["effective_delay_ps"] == pytest.approx(delay * 1e12, abs=10)
+    assert values["code_error_rms_lsb"] == 0 and values["code_error_worst_lsb"] == 0
+    assert values["ideal_sndr_db"] == pytest.approx(figures.spectrum_figures(codes, 31)[0], abs=1e-3)
     assert values["sndr_loss_db"] == pytest.approx(0, abs=1e-3)
 
+
+def test_sine_loss_to_ideal_quantizer(tmp_path):
     # a 4-bit converter loses about 6 dB to the 5-bit quantizer
-    coarse = 2 * (quantize(inputs) // 2) + 1
-    values = printed(run_post("sine", write_record(tmp_path / "coarse.txt", coarse, inputs), "--conversions", 64, "--cycles", 31))
-    assert values["ideal_sndr_db"] == pytest.approx(ideal, abs=1e-3)
-    assert values["sndr_loss_db"] == pytest.approx(ideal - figures.spectrum_figures(coarse, 31)[0], abs=1e-3)
+    path, codes = sine_record(tmp_path / "coarse.txt", 0.95, -300e-12, codes_of=lambda codes: 2 * (codes // 2) + 1)
+    values = printed(run_post("sine", path, "--conversions", 64, "--cycles", 31, "--skip", 4))
     assert 4.5 < values["sndr_loss_db"] < 7.5
+    assert values["sndr_loss_db"] == pytest.approx(values["ideal_sndr_db"] - values["sndr_db"], abs=1e-3)
+    assert 0.1 < values["code_error_rms_lsb"] < values["code_error_worst_lsb"] <= 1
+
+
+def test_sine_code_slip_raises_residual_and_loss(tmp_path):
+    def slip(codes):
+        codes = codes.copy()
+        codes[20] += 3 if codes[20] < 16 else -3
+        return codes
+    path, _ = sine_record(tmp_path / "slip.txt", 0.95, -300e-12, codes_of=slip)
+    values = printed(run_post("sine", path, "--conversions", 64, "--cycles", 31, "--skip", 4))
+    assert 2 <= values["code_error_worst_lsb"] <= 3
+    assert values["sndr_loss_db"] > 1
+
+
+def test_sine_record_without_inputs_fails(tmp_path):
+    path, _ = sine_record(tmp_path / "sine.txt")
+    table = np.loadtxt(path, skiprows=1)
+    names = path.read_text().splitlines()[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(vinp)"]
+    with open(path, "w") as stream:
+        stream.write(" ".join(names[index] for index in keep) + "\n")
+        np.savetxt(stream, table[:, keep], fmt="%.12e")
+    result = run_post("sine", path, "--conversions", 64, "--cycles", 31, "--skip", 4)
+    assert result.returncode != 0 and "v(vinp)" in result.stderr
+
+
+def test_garbled_sine_record_fails():
+    result = run_post("sine", CASES / "garbled_record.txt", "--conversions", 64, "--cycles", 31)
+    assert result.returncode != 0 and "not a number" in result.stderr
 
 
 def test_ramp_and_midramp_records(tmp_path):

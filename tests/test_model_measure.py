@@ -100,7 +100,7 @@ def test_larger_spur_sets_sfdr_in_either_order():
         assert sndr == pytest.approx(10 * np.log10(1000 ** 2 / (30 ** 2 + 10 ** 2)), abs=0.01)
 
 
-# code error and effective sampling instant
+# code error and the common gain and delay
 def test_code_errors_outside_the_code():
     codes = np.array([16, 16, 16, 0, 31])
     inputs = np.array([0.01, 0.025 + 1.5 * LSB, -2 * LSB, -0.5, 0.5])
@@ -116,13 +116,50 @@ def nyquist_source(instants):
     return 0.3776 * np.sin(2 * np.pi * 96.875e6 * np.asarray(instants))
 
 
-@pytest.mark.parametrize("delay", [-380e-12, 150e-12])
-def test_effective_delay_found_on_either_side_of_the_edge(delay):
+NYQUIST = 96.875e6
+
+
+@pytest.mark.parametrize("gain, delay", [(0.93, -380e-12), (1.04, 150e-12), (0.96, -1.9e-9)])
+def test_common_gain_and_delay_recovered(gain, delay):
+    frequency = 123 / 256 * 200e6
+    source = model_bench.sine_source(0.3776, frequency)
+    edges = 2.55e-9 + PERIOD * np.arange(4, 260)
+    codes = figures.ideal_codes(gain * source(edges + delay))
+    found_gain, found_delay, rms, worst = figures.common_gain_delay(codes, source, edges, frequency)
+    assert rms == 0 and worst == 0
+    assert found_gain == pytest.approx(gain, abs=0.003)
+    assert found_delay == pytest.approx(delay, abs=8e-12)
+
+
+def test_common_delay_keeps_its_sign():
     edges = 2.55e-9 + PERIOD * np.arange(4, 68)
-    codes = figures.ideal_codes(nyquist_source(edges + delay))
-    found, error = figures.effective_delay(codes, nyquist_source, edges, np.arange(-1e-9, 1e-9, 1e-12))
-    assert error == 0
-    assert found == pytest.approx(delay, abs=15e-12)
+    early = figures.ideal_codes(0.95 * nyquist_source(edges - 300e-12))
+    late = figures.ideal_codes(0.95 * nyquist_source(edges + 300e-12))
+    assert figures.common_gain_delay(early, nyquist_source, edges, NYQUIST)[1] == pytest.approx(-300e-12, abs=10e-12)
+    assert figures.common_gain_delay(late, nyquist_source, edges, NYQUIST)[1] == pytest.approx(300e-12, abs=10e-12)
+
+
+def test_common_fit_reads_a_code_slip():
+    edges = 2.55e-9 + PERIOD * np.arange(4, 68)
+    codes = figures.ideal_codes(nyquist_source(edges - 300e-12))
+    codes[10] += 2
+    gain, delay, rms, worst = figures.common_gain_delay(codes, nyquist_source, edges, NYQUIST)
+    assert 0.5 < worst <= 2 and 0.05 < rms < worst / 4
+
+
+@pytest.mark.parametrize("codes, edges", [(np.arange(5), np.arange(5) * PERIOD),
+                                          (np.full(64, 16), np.arange(60) * PERIOD),
+                                          (np.full(64, 40), np.arange(64) * PERIOD)])
+def test_common_fit_of_a_short_or_garbled_record_fails(codes, edges):
+    with pytest.raises(MeasureError):
+        figures.common_gain_delay(codes, nyquist_source, edges, NYQUIST)
+
+
+def test_common_fit_outside_the_gain_search_fails():
+    edges = 2.55e-9 + PERIOD * np.arange(4, 68)
+    codes = figures.ideal_codes(nyquist_source(edges))
+    with pytest.raises(MeasureError, match="end of the search"):
+        figures.common_gain_delay(codes, lambda instants: 3 * nyquist_source(instants), edges, NYQUIST)
 
 
 # parameters from the block runs
@@ -248,3 +285,35 @@ def test_kit_cells_adds_only_missing_standard_cells():
     cells = model_bench.kit_cells(deck, ".subckt comparator a b\n.ends\n")
     assert cells.startswith(".subckt sky130_fd_sc_hd__buf_1 ") and cells.count(".subckt") == 1
     assert model_bench.kit_cells(deck, cells) == ""
+
+
+def test_deck_parameters_set_once():
+    deck = "title\n.param lowpower=0 fclk_mhz=200\n.param conversions=64 cycles=31 skip=4\n.param fin={cycles/conversions}\n"
+    lines = model_bench.with_parameters(deck, {"conversions": 256, "cycles": 123}).splitlines()
+    assert lines[2] == ".param conversions=256 cycles=123 skip=4"
+    assert lines[3] == ".param fin={cycles/conversions}"
+
+
+@pytest.mark.parametrize("name", ["amplitude", "skip2"])
+def test_deck_parameter_missing_fails(name):
+    with pytest.raises(MeasureError):
+        model_bench.with_parameters("title\n.param skip=4\n.param skip=5\n", {name: 1})
+
+
+@pytest.mark.parametrize("conversions, cycles", [("64", "32"), ("64", "33"), ("16", "5"), ("256", "x")])
+def test_agreement_record_not_coherent_fails(monkeypatch, conversions, cycles):
+    monkeypatch.setenv("SIGNOFF_CONVERSIONS", conversions)
+    monkeypatch.setenv("SIGNOFF_CYCLES", cycles)
+    with pytest.raises(MeasureError):
+        model_bench.record_length()
+
+
+def test_agreement_record_from_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CONVERSIONS", raising=False)
+    monkeypatch.setenv("SIGNOFF_CYCLES", "23.0")
+    assert model_bench.record_length() == (64, 23)
+
+
+def test_instant_limit_is_a_quarter_phase_step():
+    assert model_bench.instant_limit(64, 31 / 64 * 200e6) * 1e12 == pytest.approx(40.3, abs=0.1)
+    assert model_bench.instant_limit(256, 123 / 256 * 200e6) * 1e12 == pytest.approx(10.16, abs=0.01)
