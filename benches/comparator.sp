@@ -95,9 +95,6 @@ xbank dvdd vss clk
 + onehot1 onehot2 onehot3 onehot4 onehot5 onehot6 onehot7 onehot8 onehot9 onehot10 onehot11 onehot12 onehot13 onehot14 onehot15 onehot16 onehot17 onehot18 onehot19 onehot20 onehot21 onehot22 onehot23 onehot24 onehot25 onehot26 onehot27 onehot28 onehot29 onehot30 onehot31
 + clk_encode comparator_bank
 
-* add the bank's estimated inner wiring
-.include ../spice/bank_wire_loads.spice
-
 .options num_threads=1
 .save v(clk) v(xbank.clk_sample) v(xbank.t16) v(xbank.tb16)
 .tran 5p 20n

@@ -9,6 +9,14 @@ from pathlib import Path
 from .table import MeasureError
 
 SUPPLIES = ("dvdd", "avdd", "vss")
+
+# nets of the bank that swing every cycle, whatever the code
+SWITCHED = ("clk_sample", "clk_correct", "clk_correct_n", "xcorrection_clk_correct_n",
+            "xcomparator_set_n", "xcomparator_reset_n", "xcomparator_xstrongarm_drain_p",
+            "xcomparator_xstrongarm_drain_n", "xcomparator_xstrongarm_tail",
+            "xcorrection_dynamic", "xcorrection_domino", "xcorrection_stack_1", "xcorrection_stack_2",
+            "xcorrection_foot", "clk", "clk_encode", "xclock_clk_buffer_n", "xclock_clk_buffer",
+            "xclock_clk_sample_n")
 CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)")
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -65,6 +73,13 @@ def by_type(wires, prefix="xcolumn"):
     return dict(totals)
 
 
+def switched_total(wires, names=SWITCHED, prefix="xcolumn"):
+    """Capacitance in farads of every capacitor that touches one of the named net types, each counted once."""
+    columns = re.compile(rf"^{prefix}\d+_")
+    return sum(farads for first, second, farads in wires
+               if net_type(first, columns) in names or net_type(second, columns) in names)
+
+
 def coupling(wires, name, prefix="xcolumn"):
     """Capacitance in farads from one net type to every other, summed over the columns."""
     columns = re.compile(rf"^{prefix}\d+_")
@@ -95,6 +110,7 @@ def main(argv=None):
         print(f"wiring: {len(wires)} capacitors in {options.netlist}")
         for name, farads in rows:
             print(f"{name:40s} {farads * 1e15:9.1f} fF")
+        print(f"{'switched every cycle':40s} {switched_total(wires) * 1e15:9.1f} fF")
         for name in options.coupling:
             print(f"coupling of {name}:")
             for other, farads in sorted(coupling(wires, name).items(), key=lambda item: -item[1]):

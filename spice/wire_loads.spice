@@ -124,6 +124,3 @@ cwire_clk_encode clk_encode vss 15f $ 150 um
 * bias_out and bias_in meet 5 um apart on the frontend's top edge
 cwire_tail_gate tail_gate vss 1f $ 10 um
 
-
-* nets inside the schematic bank
-.include bank_wire_loads.spice

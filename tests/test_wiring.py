@@ -47,6 +47,12 @@ def test_coupling_reads_both_orders(tmp_path):
     assert reset_n == {"clk_sample": pytest.approx(0.5e-15)}
 
 
+def test_switched_wiring_counts_each_capacitor_once(tmp_path):
+    wires = wiring.read_wiring(write(tmp_path, NETLIST))
+    assert wiring.switched_total(wires) == pytest.approx(8e-15)
+    assert wiring.switched_total(wires, names=("t",)) == pytest.approx(5e-15)
+
+
 def test_scale_letters():
     assert wiring.value("2f") == pytest.approx(2e-15)
     assert wiring.value("2fF") == pytest.approx(2e-15)
@@ -58,9 +64,10 @@ def test_command_prints_femtofarads(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.wiring", str(write(tmp_path, NETLIST)),
                              "--coupling", "xcomparator_set_n"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    lines = {line.split()[0]: float(line.split()[1]) for line in result.stdout.splitlines()[1:]
-             if line.split()[-1] == "fF" and not line.startswith(" ")}
+    lines = {line.rsplit(None, 2)[0]: float(line.rsplit(None, 2)[1]) for line in result.stdout.splitlines()[1:]
+             if line.endswith(" fF") and not line.startswith(" ")}
     assert lines["xcomparator_set_n"] == pytest.approx(7.5)
+    assert lines["switched every cycle"] == pytest.approx(8.0)
     assert "dvdd 5.00 fF" in " ".join(result.stdout.split())
 
 
