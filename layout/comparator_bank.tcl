@@ -16,24 +16,28 @@ set x_dvdd_left 53.0
 set x_dvdd_right [expr {$x_right_edge + 0.8}]
 set x_vss_right [expr {$x_right_edge + 1.8}]
 set x_end [expr {$x_vss_right + 0.3}]
-set y_top 81.5
+set y_top 72.7
 
 # substrate and well rows
 set y_ptap0 1.2
-set y_ptap1 8.4 ;       # shield between the clk_sample spine and the inputs
-set y_ptap2 13.9
-set y_ntap_sa 25.5
-set y_ntap_latch 34.3
-set y_ptap3 41.0
-set y_ptap4 48.8 ;      # shield between the clk_correct spine and the inputs
-set y_ptap5 52.4
-set y_ptap6 59.7
-set y_ntap_b1 66.7
-set y_ntap_b2 74.5
+set y_ptap1 8.4 ;       # shield between the inputs and the clocked rows
+set y_ntap_sa 19.9
+set y_ntap_latch 28.9
+set y_ptap3 35.6
+set y_ptap5 43.4
+set y_ptap6 50.8
+set y_ntap_b1 57.8
+set y_ntap_b2 65.8
 
-# spines
-set spine_sample {9.1 13.1}
-set spine_correct {49.6 51.6}
+# Run each spine on metal4 straight over the tap row or gate track where its columns take it,
+# so that no column needs a riser from a spine row of its own.
+set spine_sample {18.2 2.0}
+set spine_correct {50.8 1.0}
+set spine_correct_n {65.8 0.8}
+
+# Cover only the lower part of each source and drain strip with metal1, where its wire leaves,
+# so that the strips on either side of a gate face each other on li alone.
+set strip_metal +50
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
@@ -56,7 +60,8 @@ proc fet {type w l x yb gate left right {side top}} {
     set offset [expr {$type eq "n" ? 0.155 : 0.18}]
     set yt [expr {$yb + $w}]
     if {$side eq "top"} {
-        place $gen [list w $w l $l nf 1 guard 0 topc 1 botc 0] $x [expr {$yb + $w / 2.0 + $offset}]
+        place $gen [list w $w l $l nf 1 guard 0 topc 1 botc 0 viasrc $::strip_metal viadrn $::strip_metal] \
+            $x [expr {$yb + $w / 2.0 + $offset}]
         set y_pad [expr {$yt + ($type eq "n" ? 0.275 : 0.32)}]
     } else {
         place $gen [list w $w l $l nf 1 guard 0 topc 0 botc 1] $x [expr {$yb + $w / 2.0 - $offset}]
@@ -184,12 +189,13 @@ fet n 4 0.5 -2.25 $y_in inp tail drain_p bottom
 fet n 4 0.5 -0.75 $y_in inn drain_n tail bottom
 fet n 4 0.5 0.75 $y_in inn tail drain_n bottom
 fet n 4 0.5 2.25 $y_in inp drain_p tail bottom
-set body [dict create tail 4.1 drain_p 5.5 drain_n 6.9]
+set body [dict create tail {4.2 6.6} drain_p 5.0 drain_n 5.8]
 foreach terminal $strips {
     lassign $terminal x net
-    set y [dict get $body $net]
-    via1 $x $y
-    reach $net $y $x
+    foreach y [dict get $body $net] {
+        via1 $x $y
+        reach $net $y $x
+    }
 }
 foreach terminal $gates {
     lassign $terminal x net y_pad
@@ -200,6 +206,11 @@ foreach terminal $gates {
 set strips {}
 set gates {}
 
+# Run drain_n as far as drain_p and put a tail track on either side, so that the two drains
+# lie between the same neighbours over the same length.
+reach drain_n 5.8 -1.855
+reach drain_n 5.8 1.855
+
 # Both input tracks span the whole group and both risers climb to the upper track, so that inp
 # and inn see the same wiring and the same kickback path.
 foreach net {inp inn} y [list $y_inp $y_inn] {
@@ -209,18 +220,19 @@ foreach net {inp inn} y [list $y_inp $y_inn] {
 riser inp [expr {-$in_half}] [list $y_inp] 0.2 $y_inn
 riser inn $in_half [list $y_inn] 0.2 $y_inn
 
-# tail and cross-coupled nfets
-set yb 16.4
+# Cross the set_n and reset_n gate tracks in opposite order in the nfet and pfet rows, so
+# that each of them has the ntap row above it once and the clk_sample track beside it twice.
+set yb 11.0
 fet n 4 0.15 -0.5 $yb clk_sample vss tail
 fet n 4 0.15 0.5 $yb clk_sample tail vss
 fet n 6 0.15 -2.2 $yb reset_n set_n drain_p
 fet n 6 0.15 2.2 $yb set_n drain_n reset_n
-wire_row vss $y_ptap2 \
-    [dict create tail 14.7 drain_p 15.3 drain_n 15.3 set_n 15.9 reset_n 15.9] \
-    [dict create clk_sample 23.2 reset_n 23.8 set_n 24.4]
+wire_row vss $y_ptap1 \
+    [dict create tail 9.2 drain_p 9.8 drain_n 9.8 set_n 10.4 reset_n 10.4] \
+    [dict create reset_n 17.6 clk_sample 18.2 set_n 18.8]
 
 # cross-coupled and reset pfets
-set yb 27.4
+set yb 21.8
 fet p 2 0.3 -3.25 $yb clk_sample dvdd drain_p
 fet p 2 0.3 -1.95 $yb clk_sample dvdd set_n
 fet p 4 0.15 -0.65 $yb reset_n dvdd set_n
@@ -228,21 +240,21 @@ fet p 4 0.15 0.65 $yb set_n reset_n dvdd
 fet p 2 0.3 1.95 $yb clk_sample reset_n dvdd
 fet p 2 0.3 3.25 $yb clk_sample drain_n dvdd
 wire_row dvdd $y_ntap_sa \
-    [dict create drain_p 26.3 drain_n 26.3 set_n 26.9 reset_n 26.9] \
-    [dict create clk_sample 32.3 reset_n 32.9 set_n 33.5]
+    [dict create drain_p 20.7 drain_n 20.7 set_n 21.3 reset_n 21.3] \
+    [dict create set_n 26.6 clk_sample 27.2 reset_n 27.8]
 
 # SR latch pfets
-set yb 36.2
+set yb 30.8
 fet p 1.5 0.15 -2.0 $yb set_n dvdd set
 fet p 2 0.15 -0.7 $yb t dvdd tb
 fet p 2 0.15 0.7 $yb tb t dvdd
 fet p 1.5 0.15 2.0 $yb reset_n reset dvdd
 wire_row dvdd $y_ntap_latch \
-    [dict create set 35.1 reset 35.1 tb 35.7 t 35.7] \
-    [dict create set_n 38.9 reset_n 38.9 t 39.5 tb 40.1]
+    [dict create set 29.7 reset 29.7 tb 30.3 t 30.3] \
+    [dict create set_n 33.6 reset_n 33.6 t 34.2 tb 34.8]
 
 # SR latch nfets
-set yb 42.9
+set yb 37.5
 fet n 0.75 0.15 -3.25 $yb set_n vss set
 fet n 3 0.15 -1.95 $yb set vss tb
 fet n 0.5 0.15 -0.65 $yb t vss tb
@@ -250,29 +262,29 @@ fet n 0.5 0.15 0.65 $yb tb t vss
 fet n 3 0.15 1.95 $yb reset t vss
 fet n 0.75 0.15 3.25 $yb reset_n reset vss
 wire_row vss $y_ptap3 \
-    [dict create set 41.8 reset 41.8 tb 42.4 t 42.4] \
-    [dict create set_n 46.7 set 46.7 reset 46.7 reset_n 46.7 t 47.3 tb 47.9]
+    [dict create set 36.4 reset 36.4 tb 37.0 t 37.0] \
+    [dict create set_n 41.2 set 41.2 reset 41.2 reset_n 41.2 t 41.8 tb 42.4]
 
-# correction stack and clock inverter nfets
-set y_thermometer 57.7 ;   # t_below and t share this track, tb and tb_above the next
-set yb 54.9
-fet n 2 0.15 -3.25 $yb t_below dynamic stack_1
-fet n 2 0.15 -1.95 $yb t stack_1 stack_2
-fet n 0.5 0.15 -0.65 $yb clk_correct vss clk_correct_n
-fet n 2 0.15 0.65 $yb tb_above stack_2 foot
-fet n 2 0.15 1.95 $yb clk_correct foot vss
+# correction stack nfets
+set y_thermometer 48.6 ;   # t_below and t share this track, tb and tb_above the next
+set y_tb 49.2
+set yb 45.9
+fet n 2 0.15 -2.6 $yb t_below dynamic stack_1
+fet n 2 0.15 -1.3 $yb t stack_1 stack_2
+fet n 2 0.15 0.0 $yb tb_above stack_2 foot
+fet n 2 0.15 1.3 $yb clk_correct foot vss
 wire_row vss $y_ptap5 \
-    [dict create dynamic 53.2 clk_correct_n 53.2 stack_2 53.8 stack_1 54.4 foot 54.4] \
-    [dict create t_below $y_thermometer t $y_thermometer tb 58.3 tb_above 58.3 clk_correct 58.9]
+    [dict create dynamic 44.2 stack_2 44.8 stack_1 45.4 foot 45.4] \
+    [dict create t_below $y_thermometer t $y_thermometer tb $y_tb tb_above $y_tb clk_correct 49.8]
 
 # t and tb hop to the neighbouring columns on metal2
 reach t_below $y_thermometer -$half
 reach t $y_thermometer $half
-reach tb 58.3 -$half
-reach tb_above 58.3 $half
+reach tb $y_tb -$half
+reach tb_above $y_tb $half
 
 # domino, keeper and output nfets
-set yb 62.2
+set yb 53.3
 fet n 0.42 0.15 -3.25 $yb dynamic vss domino
 fet n 1.5 0.15 -1.95 $yb domino vss pull_down
 fet n 1.5 0.15 -0.65 $yb clk_correct pull_down held
@@ -280,50 +292,49 @@ fet n 0.42 0.15 0.65 $yb clk_correct_n held keep_down
 fet n 0.42 0.15 1.95 $yb onehot keep_down vss
 fet n 1 0.15 3.25 $yb held onehot vss
 wire_row vss $y_ptap6 \
-    [dict create domino 60.5 onehot 60.5 held 61.1 pull_down 61.7 keep_down 61.7] \
-    [dict create dynamic 64.5 clk_correct_n 64.5 domino 65.1 onehot 65.1 clk_correct 65.7 held 65.7]
+    [dict create domino 51.6 onehot 51.6 held 52.2 pull_down 52.8 keep_down 52.8] \
+    [dict create dynamic 55.6 clk_correct_n 55.6 domino 56.2 onehot 56.2 clk_correct 56.8 held 56.8]
 
 # precharge, domino and output pfets
-set yb 69.2
+set yb 60.3
 fet p 0.42 1 -3.6 $yb domino dvdd dynamic
 fet p 0.6 0.15 -2.0 $yb clk_correct dvdd dynamic
 fet p 3 0.15 -0.7 $yb dynamic dvdd domino
-fet p 1 0.15 0.7 $yb clk_correct clk_correct_n dvdd
 fet p 2 0.15 2.0 $yb held onehot dvdd
 wire_row dvdd $y_ntap_b1 \
-    [dict create dynamic 67.5 clk_correct_n 67.5 domino 68.1 onehot 68.7] \
-    [dict create domino 73.1 clk_correct 73.1 dynamic 73.7 held 73.7]
+    [dict create dynamic 58.6 domino 59.2 onehot 59.8] \
+    [dict create domino 64.2 clk_correct 64.2 dynamic 64.8 held 64.8]
 
 # clocked pull-up and keeper pfets
-set yb 76.4
+set yb 67.7
 fet p 2 0.15 -1.95 $yb domino dvdd pull_up
 fet p 2 0.15 -0.65 $yb clk_correct_n pull_up held
 fet p 0.42 0.15 0.65 $yb clk_correct held keep_up
 fet p 0.42 0.15 1.95 $yb onehot keep_up dvdd
 wire_row dvdd $y_ntap_b2 \
-    [dict create pull_up 75.3 keep_up 75.3 held 75.9] \
-    [dict create domino 79.3 clk_correct_n 79.3 clk_correct 79.9 onehot 80.5]
+    [dict create pull_up 66.6 keep_up 66.6 held 67.2] \
+    [dict create domino 70.5 clk_correct_n 70.5 clk_correct 71.1 onehot 71.7]
 
 # risers of the StrongARM and latch
-riser tail 0 {4.1 14.7}
-riser drain_p -1.5 {5.5 15.3 26.3}
-riser drain_n 1.5 {6.9 15.3 26.3}
-riser set_n -2.9 {15.9 24.4 26.9 33.5 38.9 46.7}
-riser reset_n 2.9 {15.9 23.8 26.9 32.9 38.9 46.7}
-riser clk_sample -4.0 {23.2 32.3}
-riser clk_sample 4.0 {23.2 32.3}
-riser set -1.5 {35.1 41.8 46.7}
-riser reset 1.5 {35.1 41.8 46.7}
-riser tb -0.5 [list 35.7 40.1 42.4 47.9 58.3]
-riser t 0.5 [list 35.7 39.5 42.4 47.3 $y_thermometer]
+riser tail 0 {4.2 6.6 9.2}
+riser drain_p -1.5 {5.0 9.8 20.7}
+riser drain_n 1.5 {5.8 9.8 20.7}
+riser set_n -2.9 {10.4 18.8 21.3 26.6 33.6 41.2}
+riser reset_n 2.9 {10.4 17.6 21.3 27.8 33.6 41.2}
+riser clk_sample -4.0 {18.2 27.2}
+riser clk_sample 4.0 {18.2 27.2}
+riser set -1.5 {29.7 36.4 41.2}
+riser reset 1.5 {29.7 36.4 41.2}
+riser tb -0.5 [list 30.3 34.8 37.0 42.4 $y_tb]
+riser t 0.5 [list 30.3 34.2 37.0 41.8 $y_thermometer]
 
 # risers of the correction cell
-riser dynamic -4.3 {53.2 64.5 67.5 73.7}
-riser clk_correct_n 4.3 {53.2 64.5 67.5 79.3}
-riser domino -2.9 {60.5 65.1 68.1 73.1 79.3}
-riser clk_correct -1.5 {58.9 65.7 73.1 79.9}
-riser held 2.9 {61.1 65.7 73.7 75.9}
-riser onehot 0 {60.5 65.1 68.7 80.5} "" [expr {$y_top - 0.2}]
+riser dynamic -4.3 {44.2 55.6 58.6 64.8}
+riser clk_correct_n 4.3 {55.6 70.5}
+riser domino -2.9 {51.6 56.2 59.2 64.2 70.5}
+riser clk_correct -1.5 {49.8 56.8 64.2 71.1}
+riser held 2.9 {52.2 56.8 64.8 67.2}
+riser onehot 0 {51.6 56.2 59.8 71.7} "" [expr {$y_top - 0.2}]
 
 draw_tracks $half
 set tile_devices $count
@@ -345,19 +356,16 @@ for {set k 1} {$k <= $columns} {incr k} {
 }
 set count [expr {$count + ($columns - 1) * $tile_devices}]
 
-# clock taps from the spines into every column
-set y_sample [expr {([lindex $spine_sample 0] + [lindex $spine_sample 1]) / 2.0}]
-set y_correct [expr {([lindex $spine_correct 0] + [lindex $spine_correct 1]) / 2.0}]
+# clock taps from the spines down onto every column's risers
+lassign $spine_sample y_sample w_sample
+lassign $spine_correct y_correct w_correct
+lassign $spine_correct_n y_correct_n w_correct_n
 for {set k 1} {$k <= $columns} {incr k} {
     set xc [expr {$x_first + ($k - 1) * $pitch}]
-    foreach side {-1 1} {
-        set x [expr {$xc + $side * 4.0}]
-        via2 $x $y_sample
-        vwire metal3 $x $y_sample 23.2
-    }
-    set x [expr {$xc - 1.5}]
-    via2 $x $y_correct
-    vwire metal3 $x $y_correct 58.9
+    via3 [expr {$xc - 4.0}] $y_sample
+    via3 [expr {$xc + 4.0}] $y_sample
+    via3 [expr {$xc - 1.5}] $y_correct
+    via3 [expr {$xc + 4.3}] $y_correct_n
 }
 
 # Run the li of each tie row 0.1 um past its ends, because the last contact of a row
@@ -367,27 +375,22 @@ proc tie {kind x1 x2 y} {
     rect li [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
 }
 
-# substrate and well ties
-foreach y [list $y_ptap0 $y_ptap1 $y_ptap2 $y_ptap4 $y_ptap5] {
+# substrate and well ties, kept clear of the clock driver
+foreach y [list $y_ptap0 $y_ptap1] {
     tie ptap 0.5 [expr {$x_end - 0.2}] $y
 }
-foreach y [list $y_ptap3 $y_ptap6] {
+foreach y [list $y_ptap3 $y_ptap5 $y_ptap6] {
     tie ptap [expr {$x_vss_left - 0.3}] [expr {$x_end - 0.2}] $y
 }
 set x_well_left [expr {$x_dvdd_left - 0.5}]
 set x_well_right [expr {$x_dvdd_right + 0.6}]
-rect nwell $x_well_left 24.9 $x_well_right 39.0
-rect nwell $x_well_left 66.0 $x_well_right 79.0
+rect nwell $x_well_left 19.3 $x_well_right 33.6
+rect nwell $x_well_left 57.1 $x_well_right 70.5
 foreach y [list $y_ntap_sa $y_ntap_latch $y_ntap_b1 $y_ntap_b2] {
     tie ntap [expr {$x_well_left + 0.2}] [expr {$x_well_right - 0.2}] $y
 }
 
-# spines
-rect metal2 47.0 [lindex $spine_sample 0] [expr {$x_last + 4.6}] [lindex $spine_sample 1]
-rect metal2 48.0 [lindex $spine_correct 0] [expr {$x_last + 4.6}] [lindex $spine_correct 1]
-
 # t0 and tb32 tied high
-set y_tb 58.3
 rect metal2 [expr {$x_dvdd_left - 0.15}] [expr {$y_thermometer - 0.15}] $x_left_edge [expr {$y_thermometer + 0.15}]
 via2 $x_dvdd_left $y_thermometer
 rect metal2 $x_right_edge [expr {$y_tb - 0.15}] [expr {$x_dvdd_right + 0.15}] [expr {$y_tb + 0.15}]
@@ -400,6 +403,7 @@ set driver_n {
     clk_buffer clk_sample_n {4 4 4 4}
     clk_sample_n clk_sample {4 4 4 4 4 4 4 4 4 4}
     clk_buffer clk_correct {4 4 4 4 4 4 4}
+    clk_correct clk_correct_n {4 4 4}
     clk_sample_n clk_encode {3}
 }
 set driver_p {
@@ -408,14 +412,15 @@ set driver_p {
     clk_buffer clk_sample_n {8 8 8 8 8 4}
     clk_sample_n clk_sample {8 8 8 8 8 8 8 8 8 8 8 8 8 8 8}
     clk_buffer clk_correct {8 8 8 8 8 8 8 8 8}
+    clk_correct clk_correct_n {8 8 8}
     clk_sample_n clk_encode {8}
 }
-set y_driver_tap_n 15.5
+set y_driver_tap_n 14.9
 set y_driver_tap_p 28.0
-set driver_under_n [dict create clk_buffer_n 16.3 clk_buffer 16.9 clk_sample_n 17.5 clk_sample 18.1 clk_correct 18.7 clk_encode 19.3]
-set driver_over_n [dict create clk 24.5 clk_buffer_n 25.1 clk_buffer 25.7 clk_sample_n 26.3]
-set driver_under_p [dict create clk_buffer_n 28.8 clk_buffer 29.4 clk_sample_n 30.0 clk_sample 30.6 clk_correct 31.2 clk_encode 31.8]
-set driver_over_p [dict create clk 41.2 clk_buffer_n 41.8 clk_buffer 42.4 clk_sample_n 43.0]
+set driver_under_n [dict create clk_correct_n 15.7 clk_buffer_n 16.3 clk_buffer 16.9 clk_sample_n 17.5 clk_sample 18.1 clk_correct 18.7 clk_encode 19.3]
+set driver_over_n [dict create clk 24.5 clk_buffer_n 25.1 clk_buffer 25.7 clk_sample_n 26.3 clk_correct 26.9]
+set driver_under_p [dict create clk_buffer_n 28.8 clk_buffer 29.4 clk_sample_n 30.0 clk_sample 30.6 clk_correct 31.2 clk_encode 31.8 clk_correct_n 32.4]
+set driver_over_p [dict create clk 41.8 clk_buffer_n 42.4 clk_buffer 43.0 clk_sample_n 43.6 clk_correct 44.2]
 
 set x 2.0
 foreach {input output widths} $driver_n {
@@ -430,36 +435,44 @@ wire_row vss $y_driver_tap_n $driver_under_n $driver_over_n
 set x 2.0
 foreach {input output widths} $driver_p {
     foreach w $widths {
-        fet p $w 0.15 $x 32.3 $input dvdd $output
+        fet p $w 0.15 $x 32.9 $input dvdd $output
         set x [expr {$x + 1.1}]
     }
 }
 set x_driver_right [expr {$x + 0.5}]
 wire_row dvdd $y_driver_tap_p $driver_under_p $driver_over_p
 ptap 0.5 [expr {$x_vss_left + 0.3}] $y_driver_tap_n
-rect nwell 0.5 27.2 [expr {$x_driver_right + 0.5}] 40.9
+rect nwell 0.5 27.2 [expr {$x_driver_right + 0.5}] 41.5
 ntap 0.9 $x_driver_right $y_driver_tap_p
 hwire metal2 $y_driver_tap_p $x_driver_right $x_dvdd_left
 
 # clock driver risers, and the outputs to the spines and the top edge
-riser clk 1.0 {24.5 41.2}
-riser clk_buffer_n 44.5 {16.3 25.1 28.8 41.8}
-riser clk_buffer 45.5 {16.9 25.7 29.4 42.4}
-riser clk_sample_n 46.5 {17.5 26.3 30.0 43.0}
-riser clk_sample 47.5 [list 18.1 30.6 $y_sample]
-riser clk_correct 48.5 [list 18.7 31.2 $y_correct]
+riser clk 1.0 {24.5 41.8}
+riser clk_buffer_n 44.5 {16.3 25.1 28.8 42.4}
+riser clk_buffer 45.5 {16.9 25.7 29.4 43.0}
+riser clk_sample_n 46.5 {17.5 26.3 30.0 43.6}
+riser clk_sample 47.5 [list 18.1 30.6] $y_sample
+riser clk_correct 48.5 [list 18.7 26.9 31.2 44.2] "" $y_correct
 riser clk_encode 49.5 {19.3 31.8} "" [expr {$y_top - 0.2}]
+riser clk_correct_n 50.5 [list 15.7 32.4] "" $y_correct_n
 reach clk 24.5 0.15
 draw_tracks 0
 
+# spines, end-fed from the driver's risers (skew estimate in the design notes)
+set x_spine_end [expr {$x_last + 4.6}]
+foreach {x_start y w} [list 47.5 $y_sample $w_sample 48.5 $y_correct $w_correct 50.5 $y_correct_n $w_correct_n] {
+    via3 $x_start $y
+    rect metal4 [expr {$x_start - 0.25}] [expr {$y - $w / 2.0}] $x_spine_end [expr {$y + $w / 2.0}]
+}
+
 # supply straps at both ends of the row
-set vss_rows [list $y_ptap0 $y_ptap1 $y_ptap2 $y_driver_tap_n $y_ptap3 $y_ptap4 $y_ptap5 $y_ptap6]
-set dvdd_rows [list $y_driver_tap_p $y_ntap_sa $y_ntap_latch $y_thermometer $y_ntap_b1 $y_ntap_b2]
+set vss_rows [list $y_ptap0 $y_ptap1 $y_driver_tap_n $y_ptap3 $y_ptap5 $y_ptap6]
+set dvdd_rows [list $y_ntap_sa $y_driver_tap_p $y_ntap_latch $y_thermometer $y_ntap_b1 $y_ntap_b2]
 vwire metal3 $x_vss_left $y_ptap0 $y_ptap6 0.6
 foreach y $vss_rows { via2 $x_vss_left $y }
 vwire metal3 $x_vss_right $y_ptap0 $y_ptap6 0.6
 foreach y [lsearch -all -inline -not $vss_rows $y_driver_tap_n] { via2 $x_vss_right $y }
-vwire metal3 $x_dvdd_left $y_driver_tap_p $y_ntap_b2 0.6
+vwire metal3 $x_dvdd_left $y_ntap_sa $y_ntap_b2 0.6
 foreach y $dvdd_rows { via2 $x_dvdd_left $y }
 vwire metal3 $x_dvdd_right $y_ntap_sa $y_ntap_b2 0.6
 foreach y [list $y_ntap_sa $y_ntap_latch $y_tb $y_ntap_b1 $y_ntap_b2] { via2 $x_dvdd_right $y }

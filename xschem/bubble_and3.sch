@@ -30,8 +30,9 @@ T {M17, M20: clocked keeper, 0.42 um,
 holds through precharge
 M18, M19: off during evaluation,
 no contention} 860 290 0 0 0.2 0.2 {}
-T {local clock inverter
-for the pfet sides} 1120 130 0 0 0.2 0.2 {}
+T {clk_correct_n comes from the clock driver,
+one inverter after clk_correct, shared by
+every column to save 31 local inverters} 1000 130 0 0 0.2 0.2 {}
 N 120 -260 1260 -260 {lab=dvdd}
 N 120 260 1260 260 {lab=vss}
 N 60 -200 80 -200 {lab=clk_correct}
@@ -129,23 +130,10 @@ N 940 80 940 200 {lab=vss}
 N 920 200 940 200 {lab=vss}
 N 940 200 940 260 {lab=vss}
 N 920 230 920 260 {lab=vss}
-N 1180 -260 1180 -110 {lab=dvdd}
-N 1180 -80 1200 -80 {lab=dvdd}
-N 1200 -260 1200 -80 {lab=dvdd}
-N 1140 -80 1120 -80 {lab=clk_correct}
-N 1120 -80 1120 0 {lab=clk_correct}
-N 1120 0 1120 80 {lab=clk_correct}
-N 1120 80 1140 80 {lab=clk_correct}
-N 1100 0 1120 0 {lab=clk_correct}
-N 1180 -50 1180 0 {lab=clk_correct_n}
-N 1180 0 1180 50 {lab=clk_correct_n}
-N 1180 0 1200 0 {lab=clk_correct_n}
-N 1180 80 1200 80 {lab=vss}
-N 1200 80 1200 260 {lab=vss}
-N 1180 110 1180 260 {lab=vss}
 C {devices/iopin.sym} 1260 -260 0 1 {name=p1 lab=dvdd}
 C {devices/iopin.sym} 1260 260 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 20 160 0 0 {name=p3 lab=clk_correct}
+C {devices/ipin.sym} 1060 0 0 0 {name=p8 lab=clk_correct_n}
 C {devices/ipin.sym} 20 -80 0 0 {name=p4 lab=t_below}
 C {devices/ipin.sym} 20 0 0 0 {name=p5 lab=t_here}
 C {devices/ipin.sym} 20 80 0 0 {name=p6 lab=tb_above}
@@ -159,8 +147,6 @@ C {devices/lab_pin.sym} 580 80 0 1 {name=l6 lab=clk_correct}
 C {devices/lab_pin.sym} 860 -80 0 0 {name=l7 lab=clk_correct}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l8 lab=held}
 C {devices/lab_pin.sym} 860 80 0 0 {name=l9 lab=clk_correct_n}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l10 lab=clk_correct}
-C {devices/lab_pin.sym} 1200 0 0 1 {name=l11 lab=clk_correct_n}
 C {devices/lab_wire.sym} 230 -140 0 0 {name=l12 lab=dynamic}
 C {devices/lab_wire.sym} 120 -40 0 1 {name=l13 lab=stack_1}
 C {devices/lab_wire.sym} 120 40 0 1 {name=l14 lab=stack_2}
@@ -272,34 +258,6 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 300 40 0 0 {name=M8
 L=0.15
 W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -80 0 0 {name=M9
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 80 0 0 {name=M10
-L=0.15
-W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

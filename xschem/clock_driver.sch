@@ -19,8 +19,12 @@ T {encoder branch, 8/3,
 ten flip-flop clocks} 920 150 0 0 0.2 0.2 {}
 T {correction driver, 72/28,
 31 cells and wire in 80 ps} 1260 150 0 0 0.2 0.2 {}
-N 120 -120 1480 -120 {lab=dvdd}
-N 120 120 1480 120 {lab=vss}
+T {inverted correction clock, 24/12,
+about the 31 local 1/0.5 inverters
+it replaces, one stage after
+clk_correct as the cells expect} 1460 150 0 0 0.2 0.2 {}
+N 120 -120 1680 -120 {lab=dvdd}
+N 120 120 1680 120 {lab=vss}
 N 20 0 60 0 {lab=clk}
 N 60 -60 80 -60 {lab=clk}
 N 60 -60 60 0 {lab=clk}
@@ -100,12 +104,27 @@ N 1360 60 1380 60 {lab=vss}
 N 1380 60 1380 120 {lab=vss}
 N 1360 90 1360 120 {lab=vss}
 N 1360 0 1420 0 {lab=clk_correct}
-C {devices/iopin.sym} 1480 -120 0 1 {name=p1 lab=dvdd}
-C {devices/iopin.sym} 1480 120 0 1 {name=p2 lab=vss}
+N 1420 0 1500 0 {lab=clk_correct}
+N 1500 -60 1520 -60 {lab=clk_correct}
+N 1500 -60 1500 0 {lab=clk_correct}
+N 1500 0 1500 60 {lab=clk_correct}
+N 1500 60 1520 60 {lab=clk_correct}
+N 1560 -120 1560 -90 {lab=dvdd}
+N 1560 -60 1580 -60 {lab=dvdd}
+N 1580 -120 1580 -60 {lab=dvdd}
+N 1560 -30 1560 0 {lab=clk_correct_n}
+N 1560 0 1560 30 {lab=clk_correct_n}
+N 1560 60 1580 60 {lab=vss}
+N 1580 60 1580 120 {lab=vss}
+N 1560 90 1560 120 {lab=vss}
+N 1560 0 1620 0 {lab=clk_correct_n}
+C {devices/iopin.sym} 1680 -120 0 1 {name=p1 lab=dvdd}
+C {devices/iopin.sym} 1680 120 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 20 0 0 0 {name=p3 lab=clk}
 C {devices/opin.sym} 780 0 0 0 {name=p4 lab=clk_sample}
 C {devices/opin.sym} 1420 0 0 0 {name=p5 lab=clk_correct}
 C {devices/opin.sym} 1060 0 0 0 {name=p6 lab=clk_encode}
+C {devices/opin.sym} 1620 0 0 0 {name=p7 lab=clk_correct_n}
 C {devices/lab_wire.sym} 190 0 0 0 {name=l1 lab=clk_buffer_n}
 C {devices/lab_wire.sym} 390 0 0 0 {name=l2 lab=clk_buffer}
 C {devices/lab_wire.sym} 590 0 0 0 {name=l3 lab=clk_sample_n}
@@ -269,6 +288,34 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=M12
 L=0.15
 W=3
 nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -60 0 0 {name=M13
+L=0.15
+W=24
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 60 0 0 {name=M14
+L=0.15
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
