@@ -76,14 +76,27 @@ encoder-flow:
 sim: all
 	signoff sim $(SIGNOFF_CONFIG) sine --corner typical
 
-# unit tests, then the whole sign-off
+# unit tests, then the three sign-off configurations side by side
+# signoff run takes every core unless given -j, so the frontend and the bank get one core each
+# and the converter all of them. Each log is printed whole once its run has ended.
+SIGNOFF_JOBS ?= $(shell nproc)
+TEST_LOGS := $(BUILD)/test
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/frontend.toml; frontend=$$?; \
-	signoff run signoff/comparator_bank.toml; bank=$$?; \
-	signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	@mkdir -p $(TEST_LOGS)
+	@echo "signoff: frontend, comparator_bank and teaflash side by side, logs in $(TEST_LOGS)"; \
+	signoff run signoff/frontend.toml -j 1 > $(TEST_LOGS)/frontend.log 2>&1 & frontend=$$!; \
+	signoff run signoff/comparator_bank.toml -j 1 > $(TEST_LOGS)/comparator_bank.log 2>&1 & bank=$$!; \
+	signoff run $(SIGNOFF_CONFIG) -j $(SIGNOFF_JOBS) > $(TEST_LOGS)/teaflash.log 2>&1 & converter=$$!; \
+	failed=0; \
+	for run in frontend:$$frontend comparator_bank:$$bank teaflash:$$converter; do \
+	  name=$${run%%:*}; wait $${run#*:}; status=$$?; \
+	  echo "--- signoff run on $$name ended with exit $$status"; cat $(TEST_LOGS)/$$name.log; \
+	  test $$status -eq 0 || test $$failed -ne 0 || failed=$$status; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	test $$frontend -eq 0 || exit $$frontend; test $$bank -eq 0 || exit $$bank; exit $$status
+	exit $$failed
 
 # run the shortest bench of each block at the corner crossings, two simulations at a time
 # The dynamic error runs at full rate only, where it is larger, to keep the target near an hour.

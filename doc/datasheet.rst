@@ -111,6 +111,31 @@ The ladder is 38 equal res_high_po segments of about 133 Ohm between vref_top an
 Results
 -------
 
+The SNDR at 200 MS/s near Nyquist is best read on the model's 4096-point record. The transistor sine testbench takes 64 conversions, on which an ideal quantizer alone gives 30.3 to 31.5 dB depending on where the samples fall (teaflash architecture, section Budgets), so its figure carries that spread. ENOB is (SNDR - 1.76 dB) / 6.02 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Model, 4096 points
+     - Transistors, 64 points, schematic bank
+     - Transistors, 64 points, extracted bank
+   * - typical
+     - 30.31 dB, ENOB 4.74
+     - 31.1 dB, ENOB 4.87
+     - 30.28 dB, ENOB 4.74
+   * - slow_cold
+     - 30.46 dB, ENOB 4.77
+     - 30.6 dB, ENOB 4.79
+     - not run
+   * - fast_hot
+     - 30.67 dB, ENOB 4.80
+     - 31.6 dB, ENOB 4.96
+     - not run
+
+The model figures come from ``signoff sim signoff/teaflash.toml model --corner CORNER --samples 0``, whose block runs simulate the extracted frontend and comparator bank. The schematic-bank column is the sine testbench of the CI run of the table below, and the extracted-bank column is ``signoff sim signoff/teaflash.toml sine --corner typical`` with the frontend and the comparator bank extracted. The comparator bank will be redrawn to meet the power rows, and these runs will then be repeated.
+
 Every figure below comes from the run of ``make test`` that ``.ci/run`` made on a clean clone at the commit that added the real-number model (1764 s on eight cores), and the table is written from its sign-off tables by ``make datasheet``. The frontend is simulated from its extracted layout (capacitance only) in every testbench that contains it, and the ladder, comparators, correction cells, clock driver and encoder from their schematics with estimated wire loads. The model rows come from the real-number model with parameters from block runs of the extracted frontend and the schematic comparators at the same corner and mismatch sample. The margin is the distance from the worst figure to the limit in the row's unit, negative where the row is missed. Stretch rows gate nothing. Rows marked missed are listed, with their reasons, in ``signoff/pending``.
 
 .. include:: results.rst
@@ -151,6 +176,6 @@ ngspice has no periodic noise analysis and its transients are noiseless, so the 
 Layout
 ------
 
-.. image:: frontend_layout.png
+.. image:: layout.png
 
-The frontend is drawn in Magic from ``layout/frontend.tcl``. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. The outputs leave the top edge on metal3 in the order of the comparator row, outp(k) at 11.1 k + 47.625 um from the cell's left edge. The README gives the pin positions. The ladder, comparators, correction cells, clock driver and encoder are not drawn yet.
+The frontend (below) and the comparator bank (above) are drawn in Magic from ``layout/frontend.tcl`` and ``layout/comparator_bank.tcl``, and ``make layout-picture`` renders them from the GDS that ``make layout`` writes. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. The outputs leave the frontend's top edge on metal3 in the order of the comparator row, outp(k) at 11.1 k + 47.625 um from the cell's left edge, and the bank's 31 columns repeat at the same pitch of 11.1 um, with the clock driver at one end. The picture stacks the two cells as drawn. They are not yet joined, and the ladder and the encoder are not drawn yet. The README gives the frontend's pin positions. The picture shows the first drawing of the bank, which is to be redrawn.

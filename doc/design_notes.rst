@@ -340,3 +340,64 @@ The bandwidth rows are judged on the extracted frontend, where the wiring adds a
 The replica loop holds a fixed load drop, so the bandwidth of a preamplifier output is I/(2π · drop · C) and its gain is (g_m/I) · drop. The fast_hot gain of 3.89 allows the drop to fall by 10% at most. The power row allows the frontend 1.73 mW more at typical (15 against 13.27 mW), which is 18% more current. With both, and with g_m/I held constant, which favours the design, slow_cold reaches 217 × 1.18 / 0.9 = 284 MHz. The input pairs' drains are about half of the devices' capacitance at an output, and shrinking the input devices by a third would spend the margin of the threshold-sigma row (1.57 against 2.0 mV) and bring about 10% more, so about 315 MHz. The full-rate bandwidth row is therefore out of reach with the drawn wiring and the present power and gain rows, and its best figure stays that of the CI run, 217 MHz at slow_cold.
 
 The low-power row is different. Its power margin is 11% of current (4 against 3.71 mW), and a separate, lower drop target in low-power mode (the low-power gain at fast_hot is 4.41) with smaller input devices would reach about 90 to 100 MHz at slow_cold by the same estimate. That needs a mode switch in the replica's reference divider and a new drawing of the input quads, which were not attempted, so that row stays open. The delay step between direct and interpolated outputs comes from the wiring of the link nodes, and was not measured for the three drawings, so it stays open too.
+
+Comparator bank in the converter and CI time
+--------------------------------------------
+
+The figures below come from ``signoff sim`` runs at typical of the configurations named, with the frontend and the comparator bank extracted from their layouts (capacitance only) and the ladder and encoder from their schematics, unless an entry says otherwise. Seconds are the wall time of each ngspice run, three runs side by side on a machine shared with other runs.
+
+Sine without the ladder's tap capacitors
+   The review of the drawn bank reported a sine at typical without the ladder's tap capacitors at 27.01 dB SNDR and a loss of 2.94 dB, which supports the statement of review case X1 that the loss row can fail. The run was repeated on a scratch copy of the built ladder netlist with its 39 MIM capacitors deleted, named by a copied configuration:
+
+   ::
+
+      mkdir -p build/ladder_notaps
+      grep -v cap_mim_m3_1 build/netlist/ladder.spice > build/ladder_notaps/ladder.spice
+      { cat signoff/teaflash.toml; printf '\n[[cell]]\nname = "ladder"\nschematic = ["build/ladder_notaps/ladder.spice"]\n'; } > build/ladder_notaps/teaflash.toml
+      signoff sim build/ladder_notaps/teaflash.toml sine --corner typical --out build/sim_notaps
+
+   It gives 27.49 dB, an ideal SNDR of 29.62 dB and a loss of 2.13 dB, with a residual code error of 0.103 LSB rms and 0.459 LSB worst, against 30.28 dB and 0.20 dB with the capacitors. The same run on the configuration before the bank's layout key was added (schematic bank with its estimated wire loads, ``--at lowpower=0 --at fclk_mhz=200``) gives 27.01 dB, an ideal SNDR of 29.96 dB, a loss of 2.94 dB and a residual code error of 0.094 LSB rms and 0.271 LSB worst, which matches the review's figures, so the review's run was made on the schematic bank. Every one of these runs fails ``sndr_loss_200`` and ``sndr_200_target``, so the statement holds with either bank.
+
+Looser solver settings on the converter testbenches
+   ``reltol=2e-3`` with a largest time step of a 25th of the clock period had cut the sine's time by 29% with the same codes, with the comparator bank simulated from its schematic. With the extracted bank the same settings, put into ``benches/converter_harness.spice`` of a scratch copy, were compared with the present ones on every deck that includes the harness, and on the agreement testbench, which runs the sine deck (``signoff sim signoff/teaflash.toml BENCH --corner typical``, the low-power sine with ``--at lowpower=1 --at fclk_mhz=50`` and the midscale deck with ``--at duty=0.45,0.55``).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 12 12 54
+
+      * - Testbench
+        - Seconds before
+        - Seconds after
+        - Figures
+      * - sine, 200 MS/s
+        - 611
+        - 444
+        - Codes differ. SNDR 30.282 to 30.358 dB, SFDR 39.28 to 38.19 dBc, loss 0.203 to 0.127 dB, worst code error 0.204 to 0.239 LSB, dvdd power 5.379 to 5.380 mW. Span and total power unchanged.
+      * - sine, 50 MS/s low power
+        - 696
+        - 517
+        - Same codes and SNDR (30.91 dB), but the fitted gain moves by 0.009 dB, the ideal SNDR from 31.194 to 31.280 dB and the loss from 0.284 to 0.370 dB, because the post reads the input at fewer time points.
+      * - ramp
+        - 625
+        - 472
+        - Same codes and figures.
+      * - midramp
+        - 301
+        - 190
+        - Same figures (code error 1 LSB, 2 codes), but code 16 appears one conversion earlier, a threshold shift of up to 1/32 LSB.
+      * - midscale, 45% and 55% high time
+        - 147 and 153
+        - 108 and 114
+        - Same codes and figures.
+      * - agreement
+        - 603 CPU-s in the sine deck
+        - 510 CPU-s
+        - Gap 0.233 to 0.310 dB, transistor SNDR 30.282 to 30.358 dB, 7 to 9 codes differing from the model.
+
+   Figures of the sine, the agreement and the midramp move, and the harness is shared by all four converter decks, so it keeps a largest step of a fiftieth of the clock period and the default reltol. Each setting alone moves figures too. With ``reltol=2e-3`` alone the full-rate sine took 474 s and gave other codes (SNDR 30.082 dB, loss 0.403 dB), and the midramp's code 16 again appeared one conversion early. With the largest step alone the midramp did the same, and the full-rate sine took 515 s and gave other codes again (SNDR 30.451 dB, loss 0.033 dB). The ramp and the midscale decks keep their figures and would save 24% and 27%, but they can only take other settings once each deck sets its own solver settings rather than the shared harness.
+
+Bank words with KLU
+   ``bank_words`` (``signoff sim signoff/comparator_bank.toml bank_words --corner typical``) took 583 s with ngspice's default solver and 198 s with KLU, with the same 42 one-hot words, edges within 1 fs and one-hot levels within 1e-10 V. The post judges 40 of them: the two leading all-zero words let the bank settle and are skipped, and the single bubble at each of the 30 positions and the ten thermometer codes (two of them all-zero) are judged, with no failure in either run. A largest step of 1.25 ns in place of 0.5 ns took 212 s, and ``reltol=2e-3`` with KLU 181 s with one-hot levels within 1.5 mV, so neither was kept. The configuration now gives the bank's simulations KLU.
+
+Model testbench on the extracted bank
+   ``signoff sim signoff/teaflash.toml model --corner typical --samples 0`` took 244 s, of which the comparator search took 81.0 CPU-s (46 with the schematic bank), the AC runs 86.6, the ramped DC transfer 14.8 and Icarus 35.8. At slow_cold and fast_hot the run took 236 and 243 s and the search 77.7 and 71.2 CPU-s. The comparator deck keeps its seven lines a comparator, because a form with one probe subcircuit a comparator took 107 to 216 CPU-s against 42 on the schematic bank. The model's 4096-point SNDR is 30.31, 30.46 and 30.67 dB at typical, slow_cold and fast_hot, and the block runs read a common comparator offset of -10.2, -9.5 and -10.2 mV (review case Y2).

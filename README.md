@@ -33,6 +33,16 @@ The code of the sample taken at rising edge n of clk is valid from shortly after
 
 ## Results
 
+The converter's SNDR at 200 MS/s near Nyquist is best read on the model's 4096-point record. A 64-conversion record, as the transistor sine testbench takes, gives an ideal quantizer alone 30.3 to 31.5 dB depending on where the samples fall (teaflash architecture, section Budgets), so the transistor figure carries that spread. ENOB is (SNDR - 1.76 dB) / 6.02 dB.
+
+| Corner | Model, 4096 points | Transistors, 64 points, schematic bank | Transistors, 64 points, extracted bank |
+|---|---|---|---|
+| typical | 30.31 dB, ENOB 4.74 | 31.1 dB, ENOB 4.87 | 30.28 dB, ENOB 4.74 |
+| slow_cold | 30.46 dB, ENOB 4.77 | 30.6 dB, ENOB 4.79 | not run |
+| fast_hot | 30.67 dB, ENOB 4.80 | 31.6 dB, ENOB 4.96 | not run |
+
+The model figures come from `signoff sim signoff/teaflash.toml model --corner CORNER --samples 0`, whose block runs simulate the extracted frontend and comparator bank. The schematic-bank column is the sine testbench of the CI run below. The extracted-bank column is `signoff sim signoff/teaflash.toml sine --corner typical`, with the frontend and the bank extracted and the ladder and encoder from their schematics. The bank will be redrawn (design review, case Y1), so these runs will be repeated.
+
 Every figure below comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design at the commit that added the real-number model (its tables are `build/signoff/teaflash/spec/table.md` and `build/signoff/frontend/spec/table.md`). Every testbench that contains the frontend (sine, ramp, midramp, midscale, mode_change, bias_loop, startup, frontend_dc, frontend_ac, frontend_tran and noise) simulates its netlist extracted from the drawn layout, with capacitance only. The ladder, comparators, correction cells, clock driver and encoder are simulated from their schematics with estimated wire loads, and so are the replica and OTA in bias_headroom. The model rows come from the real-number model, fitted at each corner and mismatch sample to block runs of the same netlists. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. Two values in a cell are full rate and low power. Rows marked open are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) lists every row with its margin, and its plots.
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
@@ -82,7 +92,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Yosys, Magic, Netgen
 
 ```
 make sim     # build, then the sine testbench at typical (SNDR, SFDR, power)
-make test    # build, the unit tests, then signoff run on signoff/frontend.toml and signoff/teaflash.toml
+make test    # build, the unit tests, then signoff run on the frontend, the comparator bank and the converter, side by side
 ```
 
 `make` builds the leaf netlists from the xschem schematics in `xschem/`, maps `rtl/encoder.sv` to kit cells and a SPICE subcircuit, and draws the frontend layout. The levels above the leaf cells are hand-written SPICE in `spice/`. Each schematic gives the reason for a size beside its device. The bias_loop and startup testbenches share the ladder and comparator loads in `benches/frontend_harness.spice`.
@@ -94,7 +104,7 @@ These targets run outside CI and record their results in `doc/`:
 ```
 make crossings       # each block's shortest testbench at the crossings of the supply, temperature and process ranges
 make mismatch-sine   # the whole-converter sine at typical on two fixed-seed mismatch samples
-make layout-picture  # the frontend layout picture of this page
+make layout-picture  # the datasheet's layout picture of the frontend and the comparator bank (doc/layout.png)
 make datasheet       # the datasheet's results table and plots, from the sign-off run in build/signoff (SIGNOFF_RUN=...)
 make model-sweep     # the model's SNDR against input frequency at typical
 ```
@@ -103,7 +113,7 @@ make model-sweep     # the model's SNDR against input frequency at typical
 
 ![Frontend layout](doc/frontend_layout.png)
 
-`make layout` draws the frontend with Magic from `layout/frontend.tcl`, using the kit's device generators, and writes `build/layout/frontend.gds`. `make layout-picture` renders the picture above from it. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. Each slice holds its tails and its two input pairs as ABBA rows between dummies, the load and interpolation switches in one n-well row, and the load, link and tap resistors as interleaved res_high_po columns. The sizes are a table at the top of the script, so they follow the leaf schematics by hand.
+`make layout` draws the frontend with Magic from `layout/frontend.tcl`, using the kit's device generators, and writes `build/layout/frontend.gds`. The picture above was rendered from it before the comparator bank was drawn, and `make layout-picture` now renders the frontend with the bank above it into `doc/layout.png`, which the datasheet shows. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. Each slice holds its tails and its two input pairs as ABBA rows between dummies, the load and interpolation switches in one n-well row, and the load, link and tap resistors as interleaved res_high_po columns. The sizes are a table at the top of the script, so they follow the leaf schematics by hand.
 
 | Pins | Edge and layer | Position from the cell's lower-left corner |
 |---|---|---|
@@ -118,21 +128,24 @@ make model-sweep     # the model's SNDR against input frequency at typical
 
 ## Testbench cost
 
-Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point, with the KLU solver. The seconds below are the run times of the CI run above (eight runs side by side on eight cores), with the frontend extracted. The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency.
+Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point, with the KLU solver. The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency. The seconds with the schematic bank are the run times of the CI run above (eight runs side by side on eight cores), with the frontend extracted and the comparator bank simulated from its schematic with estimated wire loads. The seconds with the extracted bank are single `signoff sim BENCH --corner typical` runs of `signoff/teaflash.toml` (and of `signoff/comparator_bank.toml` for bank_words), three side by side on a machine shared with other runs, with the frontend and the comparator bank both extracted. The CI run that follows the bank's redraw will replace both columns.
 
-| Testbench | Record | Conversions simulated | Seconds (typical, slow_cold, fast_hot) | Seconds a conversion |
-|---|---|---|---|---|
-| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 428, 496, 413 | 5.8 to 7.0 |
-| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 489 (typical only) | 6.9 |
-| ramp | 70 conversions, 2.1 a code | 77 | 415, 457, 434 | 5.4 to 5.9 |
-| midramp | 32 conversions over 1 LSB | 39 | 201, 215, 213 | 5.2 to 5.5 |
-| midscale, each duty cycle | 12 conversions, half an LSB either side of threshold 16 | 19 | 99 to 115 | 5.2 to 6.1 |
-| bubble (comparators, correction, encoder), each duty cycle | 37 judged words | 42 | 83 to 111 | 2.0 to 2.6 |
-| frontend_tran (ladder, frontend, comparators), full rate and low power | DC sweep, then 35 conversions, 17 cycles | 38 | 275 and 355, 317 and 351, 258 and 304 | 6.8 to 9.3 with the sweep |
-| model (block runs, then Icarus) | 4096-point sine and a ramp of 9216 conversions | | 105, 109, 101, and 105 to 149 for each of 10 samples at typical | |
-| agreement (block runs, the sine deck, Icarus) | 64 conversions, 31 cycles | 71 | 524 (typical only) | |
+| Testbench | Record | Conversions simulated | Seconds, schematic bank (typical, slow_cold, fast_hot) | Seconds a conversion, schematic bank | Seconds at typical, extracted bank | Seconds a conversion, extracted bank |
+|---|---|---|---|---|---|---|
+| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 428, 496, 413 | 5.8 to 7.0 | 611 | 8.6 |
+| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 489 (typical only) | 6.9 | 696 | 9.8 |
+| ramp | 70 conversions, 2.1 a code | 77 | 415, 457, 434 | 5.4 to 5.9 | 625 | 8.1 |
+| midramp | 32 conversions over 1 LSB | 39 | 201, 215, 213 | 5.2 to 5.5 | 301 | 7.7 |
+| midscale, each duty cycle | 12 conversions, half an LSB either side of threshold 16 | 19 | 99 to 115 | 5.2 to 6.1 | 147 and 153 | 7.7 and 8.1 |
+| bubble (comparators, correction, encoder), each duty cycle | 37 judged words | 42 | 83 to 111 | 2.0 to 2.6 | not run | |
+| frontend_tran (ladder, frontend, comparators), full rate and low power | DC sweep, then 35 conversions, 17 cycles | 38 | 275 and 355, 317 and 351, 258 and 304 | 6.8 to 9.3 with the sweep | not run | |
+| model (block runs, then Icarus) | 4096-point sine and a ramp of 9216 conversions | | 105, 109, 101, and 105 to 149 for each of 10 samples at typical | | 244 (236 and 243 at slow_cold and fast_hot), nominal only | |
+| agreement (block runs, the sine deck, Icarus) | 64 conversions, 31 cycles | 71 | 524 (typical only) | | 848, of which 603 CPU-s in the sine deck | 8.5 for the sine deck |
+| bank_words (`signoff/comparator_bank.toml`) | 40 judged words | 42 | | | 198 with KLU, 583 before | 4.7 with KLU |
 
-Each model run spends about 6 CPU-s on the ramped DC transfer, 26 on the AC runs, 46 on the comparator search and 25 in Icarus (19 for the sine, 7 for the ramp). The runs of `signoff/teaflash.toml` added up to about 185 CPU-minutes, 177 in the rows and the rest in the planted faults. Of these the sine, ramp and midramp took 63, frontend_tran 31, the model 26, bubble 14, midscale 11, agreement 9, frontend_dc 8 and frontend_ac 6. The runs of `signoff/frontend.toml` took about 2 CPU-minutes. The whole CI run took 1764 s (29 minutes) on eight cores. The longest run (the agreement testbench) took 8.7 minutes, within the 15 CPU-minutes allowed for one run. On a machine of two cores the same work needs about 95 minutes, within CI's limit of 120 minutes but with little room, so a testbench added later must be paid for by a shorter one. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step.
+With the extracted bank each model run spends about 15 CPU-s on the ramped DC transfer, 87 on the AC runs, 81 on the comparator search and 36 in Icarus (27 for the sine, 9 for the ramp) at typical. The extracted bank adds 40 to 50% to each whole-converter run at typical (611 against 428 s for the sine), and the agreement testbench, at 848 s, comes close to the 15 CPU-minutes allowed for one run.
+
+In the CI run above, the runs of `signoff/teaflash.toml` added up to about 185 CPU-minutes, 177 in the rows and the rest in the planted faults. Of these the sine, ramp and midramp took 63, frontend_tran 31, the model 26, bubble 14, midscale 11, agreement 9, frontend_dc 8 and frontend_ac 6. The runs of `signoff/frontend.toml` took about 2 CPU-minutes, and the whole run took 1764 s (29 minutes) on eight cores. With the comparator bank's own configuration added, and the bank still simulated from its schematic in the converter, CI took about 250 CPU-minutes and 2991 s, the time being long because that configuration ran first and alone. `make test` now runs the three configurations side by side (the frontend and the bank on one core each, the converter on every core), and `.ci/run` prints its wall time and the CPU-minutes of its child processes at its end, also when it fails. On a machine of two cores the work must stay within CI's limit of 120 minutes, which needs CI within about 200 CPU-minutes. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step. The design notes give the solver settings that were tried.
 
 ## Documents
 
