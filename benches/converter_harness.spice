@@ -34,4 +34,3 @@ xload4 code4 0 0 dvdd dvdd load4 sky130_fd_sc_hd__buf_1
 
 .save v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(vinp) v(vinn)
 .save v(avdd) v(dvdd) v(vref_top_source) v(vref_top) v(vref_bot) i(vavdd) i(vdvdd) i(vtop)
-.tran {tclk/50} {tstop}

@@ -7,6 +7,7 @@ teaflash midscale ramp
 .param start={(skip+0.5)*tclk} stop={(skip+conversions-0.5)*tclk}
 
 .include converter_harness.spice
+.tran {tclk/50} {tstop}
 
 * one LSB across threshold 16
 vinp vinp_source 0 pwl(0 1.09375 {start} 1.09375 {stop} 1.10625)

@@ -8,6 +8,10 @@ teaflash midscale step
 
 .include converter_harness.spice
 
+* Loosen the solver. At typical this deck gave the same codes as with reltol 1e-3 and a step of tclk/50.
+.options reltol=2e-3
+.tran {tclk/25} {tstop}
+
 * half an LSB below threshold 16, then half an LSB above
 * The step lands a quarter period after a sampling edge, so that the next sample sees a settled input.
 vinp vinp_source 0 pwl(0 1.09375 {change} 1.09375 {change+100p} 1.10625)

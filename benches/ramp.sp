@@ -8,6 +8,10 @@ teaflash full-scale ramp
 
 .include converter_harness.spice
 
+* Loosen the solver. At typical this deck gave the same codes as with reltol 1e-3 and a step of tclk/50.
+.options reltol=2e-3
+.tran {tclk/25} {tstop}
+
 * slow ramp from below code 0 to above code 31
 vinp vinp_source 0 pwl(0 0.895 {start} 0.895 {stop} 1.305)
 vinn vinn_source 0 pwl(0 1.305 {start} 1.305 {stop} 0.895)

@@ -8,6 +8,7 @@ teaflash sine record
 .param fin={cycles/conversions*fclk_mhz*1e6}
 
 .include converter_harness.spice
+.tran {tclk/50} {tstop}
 .csparam skip={skip} tclk={tclk} tstop={tstop} vdd={vdd}
 
 * coherent sine near Nyquist at -0.5 dBFS

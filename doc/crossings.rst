@@ -44,7 +44,7 @@ Running them
 
    make crossings
 
-The target runs ``comparator`` and ``bubble``, then ``bias_loop``, ``bias_headroom``, ``startup``, ``frontend_dc`` and ``frontend_ac`` in both modes, then ``frontend_tran`` at full rate, at every crossing, two simulations at a time. The dynamic error is larger at full rate, and ``frontend_tran`` is the longest of these testbenches (288 s in a first run at slow_hot_low, full rate). Its configuration, ``crossings/teaflash_crossings.toml``, lists the same testbenches and cells as ``signoff/teaflash.toml``, with every block as its schematic, these corners and no rows, so ``signoff sim`` prints every figure and judges none, and CI never runs it. Compare the figures with the rows of the sign-off configuration. The runs are in ``build/crossings``.
+The target runs ``comparator`` and ``bubble``, then ``bias_loop``, ``bias_headroom``, ``startup``, ``frontend_dc`` and ``frontend_ac`` in both modes, then ``frontend_tran`` at full rate, at every crossing, two simulations at a time. The dynamic error is larger at full rate, and ``frontend_tran`` is the longest of these testbenches (288 s in a first run at slow_hot_low, full rate). Its configuration, ``crossings/teaflash_crossings.toml``, lists the same testbenches and cells as ``signoff/teaflash.toml``, with the frontend and the comparator bank extracted from their layouts (the figures below were recorded when it held every block as its schematic), these corners and no rows, so ``signoff sim`` prints every figure and judges none, and CI never runs it. Compare the figures with the rows of the sign-off configuration. The runs are in ``build/crossings``.
 
 Results
 -------

@@ -394,10 +394,104 @@ Looser solver settings on the converter testbenches
         - 510 CPU-s
         - Gap 0.233 to 0.310 dB, transistor SNDR 30.282 to 30.358 dB, 7 to 9 codes differing from the model.
 
-   Figures of the sine, the agreement and the midramp move, and the harness is shared by all four converter decks, so it keeps a largest step of a fiftieth of the clock period and the default reltol. Each setting alone moves figures too. With ``reltol=2e-3`` alone the full-rate sine took 474 s and gave other codes (SNDR 30.082 dB, loss 0.403 dB), and the midramp's code 16 again appeared one conversion early. With the largest step alone the midramp did the same, and the full-rate sine took 515 s and gave other codes again (SNDR 30.451 dB, loss 0.033 dB). The ramp and the midscale decks keep their figures and would save 24% and 27%, but they can only take other settings once each deck sets its own solver settings rather than the shared harness.
+   Figures of the sine, the agreement and the midramp move, and the harness is shared by all four converter decks, so it keeps a largest step of a fiftieth of the clock period and the default reltol. Each setting alone moves figures too. With ``reltol=2e-3`` alone the full-rate sine took 474 s and gave other codes (SNDR 30.082 dB, loss 0.403 dB), and the midramp's code 16 again appeared one conversion early. With the largest step alone the midramp did the same, and the full-rate sine took 515 s and gave other codes again (SNDR 30.451 dB, loss 0.033 dB). The ramp and the midscale decks keep their figures and save 24% and 27%, so the transient line moved from the harness into each converter deck, and only those two decks take the looser settings. The sine and the midramp keep a fiftieth of the clock period and the default reltol.
 
 Bank words with KLU
    ``bank_words`` (``signoff sim signoff/comparator_bank.toml bank_words --corner typical``) took 583 s with ngspice's default solver and 198 s with KLU, with the same 42 one-hot words, edges within 1 fs and one-hot levels within 1e-10 V. The post judges 40 of them: the two leading all-zero words let the bank settle and are skipped, and the single bubble at each of the 30 positions and the ten thermometer codes (two of them all-zero) are judged, with no failure in either run. A largest step of 1.25 ns in place of 0.5 ns took 212 s, and ``reltol=2e-3`` with KLU 181 s with one-hot levels within 1.5 mV, so neither was kept. The configuration now gives the bank's simulations KLU.
 
 Model testbench on the extracted bank
    ``signoff sim signoff/teaflash.toml model --corner typical --samples 0`` took 244 s, of which the comparator search took 81.0 CPU-s (46 with the schematic bank), the AC runs 86.6, the ramped DC transfer 14.8 and Icarus 35.8. At slow_cold and fast_hot the run took 236 and 243 s and the search 77.7 and 71.2 CPU-s. The comparator deck keeps its seven lines a comparator, because a form with one probe subcircuit a comparator took 107 to 216 CPU-s against 42 on the schematic bank. The model's 4096-point SNDR is 30.31, 30.46 and 30.67 dB at typical, slow_cold and fast_hot, and the block runs read a common comparator offset of -10.2, -9.5 and -10.2 mV (review case Y2).
+
+Model and agreement testbenches stopped on a deleted file
+   The wire-load reader of ``measure/model_bench.py`` still opened ``spice/bank_wire_loads.spice`` after that file was removed, when the converter took the extracted bank, so both testbenches stopped at every corner before any block run. The bank's wiring now comes with its extracted netlist, so the reader takes only ``spice/wire_loads.spice``.
+
+Comparator bank layout
+----------------------
+
+Every figure in this section comes from the bank extracted from its layout (capacitance only), unless it says schematic.
+
+Extracted bank over the power rows
+   With the first drawing of the bank extracted inside the converter, the sine at typical took 15.23 mW at 200 MS/s (dvdd 3.42 mW with the schematic bank, 5.38 mW extracted) and 4.20 mW at 50 MS/s in low-power mode (dvdd 0.87 to 1.36 mW), against 15 and 4 mW. The extracted wiring on nets that switch every cycle was 2727.7 fF over the bank, against about 0.1 pF of estimated spine load on the schematic. The column was 81.5 um tall with eleven tap rows. Two metal2 clock spines (4 and 2 um wide) ran in rows of their own, with a metal3 tap riser into every column, and each correction cell had its own clk_correct_n inverter (249 fF of wiring over the bank).
+
+   The column was redrawn 72.7 um tall with nine tap rows, and the spine rows were removed. The three clock spines moved to metal4 straight above the tap row or gate track where each column takes its clock, so a via stack replaces the tap riser. One 24/12 um inverter in the clock driver now drives clk_correct_n for all 31 correction cells, in place of 31 local 1/0.5 um inverters. The source and drain strips of the clocked rows carry metal1 only over their lower half, where their wire leaves, so the strips on either side of a gate face each other on li alone. The input pair keeps full strips because its tracks land on them. The switched wiring fell to 2296.4 fF. The sine at typical then gave 14.84 mW at full rate (dvdd 4.99 mW) and 4.10 mW in low-power mode (dvdd 1.26 mW), so the full-rate row is met with 0.16 mW of margin and the low-power row is still missed by 0.10 mW (``signoff sim signoff/teaflash.toml sine --corner typical``, and with ``--at lowpower=1 --at fclk_mhz=50``).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 25 25
+
+      * - Net type
+        - First drawing (fF)
+        - Redrawn (fF)
+      * - clk_sample
+        - 509.5
+        - 374.2
+      * - clk_correct
+        - 436.0
+        - 302.2
+      * - clk_correct_n (local inverters, then one spine)
+        - 249.0
+        - 191.0
+      * - set_n, reset_n
+        - 387.1, 389.0
+        - 352.3, 353.1
+      * - drain_p, drain_n
+        - 287.8, 280.8
+        - 258.5, 256.3
+      * - tail
+        - 261.5
+        - 241.7
+      * - domino, dynamic
+        - 216.6, 214.6
+        - 212.9, 210.9
+      * - stack_1, stack_2, foot
+        - 36.7, 64.6, 37.5
+        - 30.4, 35.9, 32.9
+      * - switched every cycle
+        - 2727.7
+        - 2296.4
+
+   The table comes from ``signoff extract signoff/comparator_bank.toml comparator_bank`` followed by ``python3 -m measure.wiring build/extracted/comparator_bank.spice``. A capacitor between two net types counts on both rows, and once in the last. The last row sums the clocks, the clock driver's inner nets, the StrongARM's drains, outputs and tail, and the correction cells' dynamic, domino and stack nodes. The SR latch's set and reset nets are not in it, although one of them switches every cycle; with them the redrawn bank has 2486.5 fF.
+
+Low-power power row still missed
+   The redrawn bank has 2296.4 fF of switched wiring against a budget of about 1100 fF. What is left sits mostly in the devices' own strips, gate contacts and short local wires (about 70 fF a column), not in long tracks, so a shorter column alone will not reach the budget. Two attempts on the way gave 2443.4 fF (metal4 spines, every strip fully covered in metal1) and 2163.0 fF (a single contact at the foot of each strip, which passed DRC but leaves several microns of li in series with the wide devices, which capacitance-only extraction cannot show, so it was not kept). The next paths are multi-finger devices that share diffusion between series and parallel neighbours (the reset pfets, the tail fingers and the clock driver's output stages), gate contacts on the side nearest their track, li rather than metal1 for the shortest connections, and, in the circuit, smaller reset pfets (2/0.3 um, about 0.6 pF of gate on clk_sample over the bank). The row ``power_50_lowpower`` stays in ``signoff/pending`` with its best figure, 4.10 mW.
+
+Systematic offset of the first drawing
+   In the first drawing the set_n and reset_n gate tracks crossed the column in the same order in the StrongARM's nfet and pfet rows. Reset_n therefore always lay next to the clk_sample track, and set_n next to the n-well tap row. Over the bank, set_n coupled 55.6 fF to clk_sample and 113.0 fF to dvdd, and reset_n 75.8 and 97.3 fF, which gave about -12.7 mV of common comparator offset. The two tracks now cross in opposite order in the two rows, so each has the tap row above it once and the clk_sample track beside it in both rows, and drain_n runs as far as drain_p, between two tail tracks. The extracted couplings are now 70.36 and 71.38 fF to clk_sample and 91.93 and 89.83 fF to dvdd (``python3 -m measure.wiring build/extracted/comparator_bank.spice --coupling xcomparator_set_n xcomparator_reset_n``).
+
+Spine resistance and skew
+   Extraction is capacitance only, so the spine skew is a hand estimate. Each spine is fed at the column-1 end and loaded evenly by the 31 columns, so the Elmore delay from the first to the last column is R C / 2, with R the spine resistance between the first and last taps (341 um apart) and C the whole load. The gate load is taken from the extracted devices at 8.3 fF/um2 of channel and 0.5 fF/um of overlap, and the extracted wiring of the net is added. Metal4 is taken as 0.047 Ohm/sq.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 13 13 17 17 18
+
+      * - Spine
+        - Width
+        - R
+        - Gates
+        - Wiring
+        - Skew
+      * - clk_sample
+        - 2.0 um
+        - 8.0 Ohm
+        - 1174 fF
+        - 374 fF
+        - 6.2 ps
+      * - clk_correct
+        - 1.0 um
+        - 16 Ohm
+        - 244 fF
+        - 302 fF
+        - 4.4 ps
+      * - clk_correct_n
+        - 0.8 um
+        - 20 Ohm
+        - 131 fF
+        - 191 fF
+        - 3.2 ps
+
+   A feed at the middle of the bank would quarter these skews, but it would add a second metal4 run of about 175 um to each clock, about 15 fF of switched wiring each, so the spines stay fed from the end, within the 10 ps allowed.
+
+Correction delay and the encoder's input delay
+   ``signoff sim signoff/teaflash.toml bubble --corner slow_cold`` gives a correction delay of 395.8 ps with the redrawn bank, at 50% and 55% clock high time (425.9 ps with the first drawing, 230.9 ps on the schematic, from which the encoder's input delay had been set). At typical and fast_hot it is 287.9 and 232.5 ps, and no word is miscorrected at any of the three corners. The shared clk_correct_n inverter did not lengthen it. The encoder's SDC now gives the one-hot inputs 0.396 ns after the falling edge of clk.
+

@@ -10,7 +10,7 @@ Running it
 
    make mismatch-sine
 
-The target builds the netlists and runs the sine testbench (``benches/sine.sp``) at typical through ``crossings/teaflash_mismatch.toml``, with ``--samples 2``, the fewest that ``signoff sim`` accepts. That configuration simulates every block, the frontend too, as its schematic. That configuration holds one stretch row on ``sine.sndr_db`` with samples, because signoff draws mismatch only for a row that asks for samples. The samples are seeds 1 and 2 of signoff's fixed seeds, so every run of the target draws the same devices. The two runs took 15.5 minutes one after the other, and their folder is ``build/mismatch_sine``.
+The target builds the netlists and runs the sine testbench (``benches/sine.sp``) at typical through ``crossings/teaflash_mismatch.toml``, with ``--samples 2``, the fewest that ``signoff sim`` accepts. That configuration now simulates the frontend and the comparator bank extracted from their layouts. It held every block as its schematic when the figures below were recorded. That configuration holds one stretch row on ``sine.sndr_db`` with samples, because signoff draws mismatch only for a row that asks for samples. The samples are seeds 1 and 2 of signoff's fixed seeds, so every run of the target draws the same devices. The two runs took 15.5 minutes one after the other, and their folder is ``build/mismatch_sine``.
 
 Result
 ------

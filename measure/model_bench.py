@@ -57,7 +57,7 @@ def wire_loads(nets):
     """Lines of the converter's estimated wire loads whose net starts with one of the names and a digit, or is one of them."""
     pattern = re.compile(r"^(%s)\d*$" % "|".join(re.escape(net) for net in nets))
     lines = []
-    text = "\n".join((ROOT / "spice" / name).read_text() for name in ("wire_loads.spice", "bank_wire_loads.spice"))
+    text = (ROOT / "spice" / "wire_loads.spice").read_text()
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 4 and line[0].lower() == "c" and pattern.match(words[1]):

@@ -13,11 +13,9 @@ set_load 0.01 [get_ports {code[*]}]
 
 # The correction cells evaluate after the falling edge of clk, so the one-hot word arrives
 # from that edge. The delay is the cell's clock-to-output delay at slow_cold (ss, 1.7 V,
-# -40 C), onehot21 with its encoder load: correction_delay_ps of 230.4 to 230.9 over the
-# three clock high times, from the bubble testbench on the schematic (signoff sim
-# signoff/teaflash.toml bubble --corner slow_cold). clk_correct rises 54 ps before
-# clk_encode falls at that corner (a measure in a copy of the same deck), which is left in hand.
-set correction_delay 0.231
+# -40 C) with the bank extracted from its layout and its encoder load: correction_delay_ps of
+# 395.8 at 50% and 55% clock high time (signoff sim signoff/teaflash.toml bubble --corner slow_cold).
+set correction_delay 0.396
 set_input_delay -clock clk -clock_fall -max $correction_delay [get_ports {onehot[*]}]
 
 # The cells hold their outputs through precharge, so the word never changes before the falling edge.
