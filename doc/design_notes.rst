@@ -492,6 +492,56 @@ Spine resistance and skew
 
    A feed at the middle of the bank would quarter these skews, but it would add a second metal4 run of about 175 um to each clock, about 15 fF of switched wiring each, so the spines stay fed from the end, within the 10 ps allowed.
 
+Comparator offset and decision time on the extracted bank
+   ``benches/comparator.sp`` finds the offsets of comparators 1, 16 and 31 at once by successive approximation. Each is driven through 4 kOhm a side, the frontend's output resistance, about the 1.35 V output common mode, while columns 2 to 15 are held 50 mV above their thresholds and columns 17 to 30 50 mV below. The offset is the differential input inp - inn at which the decision flips, t high above it. Eleven halving steps from 20.48 mV cover 41 mV either way and leave each offset within 0.02 mV. Each step clocks the bank twice at 200 MHz and reads the second decision, because a comparator leaving an operating point decided 2 to 5 mV lower than one clocked every 5 ns (runs of copies of the deck on the first drawing, extracted, at typical, with 10 and 12 edges in a row). The testbench prints the three offsets and their mean, ``systematic_offset_mv``, which the project row ``comparator_systematic_offset`` holds within 2 mV either way. It then applies -1, -1, +1 and -1 mV about each comparator's own offset, and ``decision_ns`` is the worst delay from clk_sample's rising edge to the later of t and tb, at the third and fourth edges.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 18
+
+      * - Bank
+        - Corner
+        - Offsets 1, 16, 31 (mV)
+        - Systematic (mV)
+        - Decision (ns)
+      * - schematic
+        - typical
+        - 0.02, 0.02, -0.02
+        - 0.007
+        - 0.369
+      * - first drawing
+        - typical
+        - -9.82, -12.54, -15.70
+        - -12.69
+        - 0.572
+      * - first drawing
+        - slow_cold
+        - -9.62, -11.94, -14.58
+        - -12.05
+        - 0.839
+      * - first drawing
+        - fast_hot
+        - -9.90, -12.94, -16.42
+        - -13.09
+        - 0.499
+      * - redrawn
+        - typical
+        - -0.54, -4.02, -7.90
+        - -4.15
+        - 0.547
+      * - redrawn
+        - slow_cold
+        - -1.06, -4.02, -7.30
+        - -4.13
+        - 0.782
+      * - redrawn
+        - fast_hot
+        - -0.30, -4.18, -8.54
+        - -4.34
+        - 0.477
+
+   The figures come from ``signoff sim signoff/teaflash.toml comparator --corner CORNER`` (the schematic row with ``--schematic``). Each run took 170 to 190 CPU-s on the first drawing, extracted, and 119 on the schematic. The symmetric drawing took the common offset from -12.7 to -4.2 mV, but the row still fails at every corner, and so does ``comparator_decision`` at slow_cold, where the wiring on set_n, reset_n and the drains slows regeneration. Both drawings show the offset growing from column 1 to column 31. Every inner column is the same in the extracted netlist, and the only coupling between columns found so far is set_n(k) to reset_n(k-1), 0.43 fF at each boundary, which is a suspect but not a shown cause.
+
 Correction delay and the encoder's input delay
    ``signoff sim signoff/teaflash.toml bubble --corner slow_cold`` gives a correction delay of 395.8 ps with the redrawn bank, at 50% and 55% clock high time (425.9 ps with the first drawing, 230.9 ps on the schematic, from which the encoder's input delay had been set). At typical and fast_hot it is 287.9 and 232.5 ps, and no word is miscorrected at any of the three corners. The shared clk_correct_n inverter did not lengthen it. The encoder's SDC now gives the one-hot inputs 0.396 ns after the falling edge of clk.
 
