@@ -143,7 +143,7 @@ datasheet:
 	  --title "Model, typical, 1024 conversions, -0.5 dBFS"
 	$(PYTHON) scripts/plot_datasheet.py power $(SIGNOFF_RUN)/teaflash/spec/sine/typical/run.log \
 	  $(SIGNOFF_RUN)/teaflash/spec/sine/typical_fclk_mhz_50_lowpower_1/run.log doc/plots/power.png \
-	  --title "Power by supply, typical, extracted frontend (sine testbench)"
+	  --title "Power by supply, typical, extracted frontend and bank"
 
 clean:
 	rm -rf $(BUILD)

@@ -545,3 +545,12 @@ Comparator offset and decision time on the extracted bank
 Correction delay and the encoder's input delay
    ``signoff sim signoff/teaflash.toml bubble --corner slow_cold`` gives a correction delay of 395.8 ps with the redrawn bank, at 50% and 55% clock high time (425.9 ps with the first drawing, 230.9 ps on the schematic, from which the encoder's input delay had been set). At typical and fast_hot it is 287.9 and 232.5 ps, and no word is miscorrected at any of the three corners. The shared clk_correct_n inverter did not lengthen it. The encoder's SDC now gives the one-hot inputs 0.396 ns after the falling edge of clk.
 
+Model's comparator offsets against steady clocking
+   The model's comparator deck finds each offset from one clock edge after the operating point, and with the redrawn bank it reads a mean offset of +0.32 mV at typical (+0.33 at slow_cold, +0.40 at fast_hot, in the model testbench of the CI run). The comparator testbench, which reads the second of two edges at 200 MHz, finds -4.15 mV for the same bank. The model therefore leaves out about 4.5 mV of common threshold shift, a sixth of an LSB, which moves the thresholds together and so touches neither DNL nor INL. The agreement testbench still reads a gap of 0.11 dB. The model deck keeps its single edge until the bank's common offset is mended.
+
+Power left for the ladder and the routed encoder
+   With the frontend and the redrawn bank extracted, the sine at typical takes 14.84 mW at 200 MS/s and 4.10 mW at 50 MS/s (CI run of the bank's redraw). The ladder's drawing adds only capacitance on its taps, which are static, and the routed encoder adds the wiring of its 31 one-hot inputs and clock, which the estimated wire loads already hold at 12 fF a line. So 0.16 mW is left at full rate for any rise in those, and none in low-power mode, where the bank must first give back at least 0.10 mW.
+
+CI time with the bank extracted
+   The CI run of the bank's redraw took 3005 s on eight cores and 342.5 CPU-minutes in all, against about 250 CPU-minutes before the bank was extracted. The extracted bank's 5193 wiring capacitors add 40 to 50% to every whole-converter run, and almost double the bubble testbench. The model's block runs with mismatch cost most: the frontend's AC runs, whose operating point now holds the extracted bank with mismatch, took 146 to 353 CPU-s a sample against 80 without mismatch, so the ten samples took about 67 minutes. The levers not yet tried are an operating point for the AC runs that starts from the nominal one, a shorter frontend_tran record within its 32-conversion minimum, and a bank whose wiring falls to the power budget, which also shortens every run that holds it. No row, corner or sample is to be dropped for it.
+

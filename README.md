@@ -33,39 +33,42 @@ The code of the sample taken at rising edge n of clk is valid from shortly after
 
 ## Results
 
-The converter's SNDR at 200 MS/s near Nyquist is best read on the model's 4096-point record. A 64-conversion record, as the transistor sine testbench takes, gives an ideal quantizer alone 30.3 to 31.5 dB depending on where the samples fall (teaflash architecture, section Budgets), so the transistor figure carries that spread. ENOB is (SNDR - 1.76 dB) / 6.02 dB.
+Every figure in this section comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design at the commit that brought the redrawn comparator bank into the converter (its tables are `build/signoff/teaflash/spec/table.md`, `build/signoff/frontend/spec/table.md` and `build/signoff/comparator_bank/spec/table.md`). Every testbench that contains the frontend or the comparator bank simulates their netlists extracted from the drawn layouts, with capacitance only. The ladder and the encoder are simulated from their schematics, with estimated wire loads on the nets between blocks. The sign-off table therefore reads "met on the schematic" for every row whose testbench holds the ladder or the encoder. The model rows come from the real-number model, fitted at each corner and mismatch sample to block runs of the same netlists. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance).
 
-| Corner | Model, 4096 points | Transistors, 64 points, schematic bank | Transistors, 64 points, extracted bank |
-|---|---|---|---|
-| typical | 30.31 dB, ENOB 4.74 | 31.1 dB, ENOB 4.87 | 30.28 dB, ENOB 4.74 |
-| slow_cold | 30.46 dB, ENOB 4.77 | 30.6 dB, ENOB 4.79 | not run |
-| fast_hot | 30.67 dB, ENOB 4.80 | 31.6 dB, ENOB 4.96 | not run |
+The SNDR at 200 MS/s near Nyquist is best read on the model's 4096-point record. The transistor sine testbench takes 64 conversions, on which an ideal quantizer alone gives 30.3 to 31.5 dB depending on where the samples fall (teaflash architecture, section Budgets), so its figure carries that spread. The sine post prints the ideal SNDR of the same sampled record, and the loss to it is the figure to judge a change by. ENOB is (SNDR - 1.76 dB) / 6.02 dB.
 
-The model figures come from `signoff sim signoff/teaflash.toml model --corner CORNER --samples 0`, whose block runs simulate the extracted frontend and comparator bank. The schematic-bank column is the sine testbench of the CI run below. The extracted-bank column is `signoff sim signoff/teaflash.toml sine --corner typical`, with the frontend and the bank extracted and the ladder and encoder from their schematics. The bank will be redrawn (design review, case Y1), so these runs will be repeated.
+| Corner | Model, 4096 points | Transistors, 64 points | Ideal quantizer, same 64 samples | Residual code error, rms and worst |
+|---|---|---|---|---|
+| typical | 30.19 dB, ENOB 4.72 | 29.59 dB, ENOB 4.62 | 30.23 dB | 0.028, 0.147 LSB |
+| slow_cold | 30.52 dB, ENOB 4.78 | 30.10 dB, ENOB 4.71 | 30.25 dB | 0.007, 0.032 LSB |
+| fast_hot | 30.68 dB, ENOB 4.80 | 30.64 dB, ENOB 4.80 | 30.95 dB | 0.012, 0.054 LSB |
+| typical, 50 MS/s low power | | 31.03 dB, ENOB 4.86 | 31.28 dB | 0.015, 0.081 LSB |
 
-Every figure below comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design at the commit that added the real-number model (its tables are `build/signoff/teaflash/spec/table.md` and `build/signoff/frontend/spec/table.md`). Every testbench that contains the frontend (sine, ramp, midramp, midscale, mode_change, bias_loop, startup, frontend_dc, frontend_ac, frontend_tran and noise) simulates its netlist extracted from the drawn layout, with capacitance only. The ladder, comparators, correction cells, clock driver and encoder are simulated from their schematics with estimated wire loads, and so are the replica and OTA in bias_headroom. The model rows come from the real-number model, fitted at each corner and mismatch sample to block runs of the same netlists. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance). An empty cell is a corner that the row does not ask for. Two values in a cell are full rate and low power. Rows marked open are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) lists every row with its margin, and its plots.
+The residual code error is the difference between each code and an ideal quantizer of the input at the pins after one common gain and delay are fitted. In the design review's runs at typical it was 0.002 LSB rms with the schematic bank and 0.037 LSB with the first drawing of the bank, mostly through that drawing's common comparator offset. Before the bank was extracted the transistor sine gave 31.1, 30.6 and 31.6 dB and 31.6 dB in low power (the CI run at the commit that added the real-number model).
+
+An empty cell is a corner that the row does not ask for. Two values in a cell are full rate and low power. Rows marked open are listed, with their reasons, in `signoff/pending`. The datasheet (`doc/datasheet.rst`) lists every row with its margin, and its plots.
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| SNDR at 200 MS/s, 96.9 MHz input at -0.5 dBFS | at least 27 dB | 31.1 dB | 30.6 dB | 31.6 dB | sine |
-| SNDR at 200 MS/s, margin for mismatch | at least 29 dB | 31.1 dB | 30.6 dB | 31.6 dB | sine |
-| Loss to an ideal quantizer of the same sampled input | at most 1 dB | -0.32 dB | 0.17 dB | -0.77 dB | sine |
-| SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.6 dB | | | sine |
-| Power at 200 MS/s, ladder and encoder included | at most 15 mW | 13.3 mW | | | sine |
-| Power at 50 MS/s, low-power mode | at most 4 mW | 3.71 mW | | | sine |
-| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.214 LSB | | | model |
-| INL, end-point line, worst of 10 mismatch samples | at most 0.5 LSB | 0.316 LSB | | | model |
-| DNL before mismatch | at most 0.5 LSB | 0.017 LSB | 0.011 LSB | 0.023 LSB | model |
-| SFDR at 200 MS/s, 4096 points near Nyquist (stretch) | at least 36 dBc | 43.5 dBc | 39.4 dBc | 43.1 dBc | model |
-| Model against transistors, SNDR at 200 MS/s | at most 1.5 dB | 0.037 dB | | | agreement |
+| SNDR at 200 MS/s, 96.9 MHz input at -0.5 dBFS | at least 27 dB | 29.6 dB | 30.1 dB | 30.6 dB | sine |
+| SNDR at 200 MS/s, margin for mismatch | at least 29 dB | 29.6 dB | 30.1 dB | 30.6 dB | sine |
+| Loss to an ideal quantizer of the same sampled input | at most 1 dB | 0.65 dB | 0.15 dB | 0.30 dB | sine |
+| SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.0 dB | | | sine |
+| Power at 200 MS/s, ladder and encoder included | at most 15 mW | 14.84 mW | | | sine |
+| Power at 50 MS/s, low-power mode (open) | at most 4 mW | 4.10 mW | | | sine |
+| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.207 LSB | | | model |
+| INL, end-point line, worst of 10 mismatch samples | at most 0.5 LSB | 0.290 LSB | | | model |
+| DNL before mismatch | at most 0.5 LSB | 0.050 LSB | 0.037 LSB | 0.060 LSB | model |
+| SFDR at 200 MS/s, 4096 points near Nyquist (stretch) | at least 36 dBc | 42.5 dBc | 40.5 dBc | 42.0 dBc | model |
+| Model against transistors, SNDR at 200 MS/s | at most 1.5 dB | 0.11 dB | | | agreement |
 | Codes never produced within 1 LSB of the ideal code, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
-| Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 0 | midramp |
+| Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 1 | midramp |
 | Code error half an LSB either side of threshold 16, 45% and 55% clock high time | 0 | 0, 0 | 0, 0 | 0, 0 | midscale |
 | Ladder span at the pins, 10 Ohm sources | 472.6 to 477.4 mV | 473.1 mV | 473.3 mV | 472.9 mV | sine |
 | Miscorrected words, a single bubble at every position | 0 | 0 of 37 | 0 of 37 | 0 of 37 | bubble |
 | The same at 45% and 55% clock high time | 0 | 0, 0 | 0, 0 | 0, 0 | bubble |
 | Bias loop phase margin | at least 60 degrees | 86.4, 74.1 | 86.3, 71.4 | 86.9, 76.4 | bias_loop |
-| Bias start-up to 1% | at most 1000 ns | 319, 200 ns | 444, 333 ns | 240, 119 ns | startup |
+| Bias start-up to 1% | at most 1000 ns | 319, 199 ns | 444, 333 ns | 240, 119 ns | startup |
 | Tail settling after lowpower rises, falls | at most 1000 ns | 95, 126 ns | 96, 114 ns | 92, 131 ns | mode_change |
 | Replica load drop error | at most 2% | 0.36, 0.42% | 0.55, 0.27% | 0.39, 0.90% | bias_loop |
 | OTA output device out of triode | at least 50 mV | 109, 361 mV | 55, 281 mV | 149, 133 mV | bias_headroom |
@@ -73,18 +76,21 @@ Every figure below comes from the `signoff run` that `make test` made when `.ci/
 | Static threshold INL, end-point line | at most 0.1 LSB | 0.035, 0.071 | 0.024, 0.066 | 0.045, 0.075 | frontend_dc |
 | Threshold error rms at full rate, mean of 10 mismatch samples | at most 2.0 mV | 1.57 mV | | | model |
 | Smallest frontend gain at a threshold | at least 3.5 | 4.15, 4.68 | 4.47, 5.01 | 3.89, 4.41 | frontend_dc |
-| Frontend bandwidth, worst output (open) | at least 350, 90 MHz | 247, 74.7 MHz | 217, 67.0 MHz | 283, 86.2 MHz | frontend_ac |
-| Delay step between direct and interpolated outputs (open) | at most 20 ps | 36.3 ps | 42.5 ps | 31.6 ps | frontend_ac |
-| Dynamic threshold error rms (open) | at most 0.15 LSB | 0.594, 0.434 | 0.705, 0.515 | 0.461, 0.347 | frontend_tran |
-| Dynamic threshold error, worst (open) | at most 0.35 LSB | 1.04, 0.757 | 1.29, 0.910 | 0.785, 0.585 | frontend_tran |
-| Comparator decision, 1 mV input | at most 0.6 ns | 0.34 ns | 0.51 ns | 0.29 ns | comparator |
-| Comparator offset sigma, mean of 10 mismatch samples | at most 4.5 mV | 4.14 mV | | | model |
-| Input-referred noise, estimate from .noise (stretch) | at most 2500 uV | 243, 218 uV | | | noise |
+| Frontend bandwidth, worst output (open) | at least 350, 90 MHz | 235, 71.3 MHz | 207, 64.0 MHz | 268, 81.6 MHz | frontend_ac |
+| Delay step between direct and interpolated outputs (open) | at most 20 ps | 39.3 ps | 45.3 ps | 34.8 ps | frontend_ac |
+| Dynamic threshold error rms (open) | at most 0.15 LSB | 0.634, 0.467 | 0.767, 0.548 | 0.495, 0.374 | frontend_tran |
+| Dynamic threshold error, worst (open) | at most 0.35 LSB | 1.09, 0.817 | 1.36, 0.954 | 0.873, 0.646 | frontend_tran |
+| Comparator decision, 1 mV about its own offset (open) | at most 0.6 ns | 0.547 ns | 0.782 ns | 0.477 ns | comparator |
+| Comparator systematic offset, mean of columns 1, 16 and 31 (open) | within 2 mV either way | -4.15 mV | -4.13 mV | -4.34 mV | comparator |
+| Comparator offset sigma, mean of 10 mismatch samples | at most 4.5 mV | 4.08 mV | | | model |
+| Input-referred noise, estimate from .noise (stretch) | at most 2500 uV | 240, 215 uV | | | noise |
 | Encoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | encoder_bench (RTL in Icarus) |
-| Encoder setup and hold slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 0.565, 0.214 ns | | | encoder_flow (routed) |
+| Encoder setup and hold slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 0.518, 0.202 ns | | | encoder_flow (routed) |
 | Encoder routing and antenna violations | 0 | 0 | | | encoder_flow (routed) |
 
-With 10 mismatch samples the worst threshold error of ladder and frontend is 0.193 LSB and the worst threshold INL 0.232 LSB, comparators not included (stretch rows, read from the model testbench's block runs). The model and the transistors agree within 0.04 dB on the 64-conversion sine at typical, with both records sampled at the same instant and with the same ideal SNDR (30.38 dB). The SNDR rows hold with margin on the extracted frontend, but the frontend's own bandwidth, delay-match and dynamic-error rows do not. The wiring of the drawn interpolation network adds about as much capacitance as its devices, so the extracted array reaches about 60% of the schematic's bandwidth (368 to 490 MHz on the schematic). Within the power and gain rows the full-rate bandwidth is out of reach with this wiring (about 315 MHz at slow_cold by estimate), while the low-power bandwidth and the delay step still have an untried path (design notes, section on the frontend bandwidth). The dynamic threshold error, as defined, also counts the frontend's gain droop at the input frequency, which costs a sine almost nothing. With a least-squares common gain taken out it is 0.107 to 0.217 LSB rms on the extracted frontend. The design notes give every attempt and its figures.
+The bank alone (`signoff run signoff/comparator_bank.toml`) ends SIGNOFF PASS in the same run: DRC clean in both decks, LVS matching, no bubble word wrong at any corner, and its layout fault caught.
+
+With the bank extracted the full-rate power row holds with 0.16 mW to spare, and the low-power row is missed by 0.10 mW. Of the extracted bank's power, dvdd takes 4.99 mW at full rate and 1.26 mW in low power, against 3.42 and 0.87 mW with the schematic bank. The frontend takes 9.72 and 2.72 mW from avdd and the ladder 0.12 mW from vref_top in both modes. Nothing is left for the ladder's drawing or the routed encoder's wiring in low-power mode until the bank's wiring falls further (design notes, section on the comparator bank layout). The comparator's decision time at slow_cold and its systematic offset are open for the same drawing. With 10 mismatch samples the worst threshold error of ladder and frontend is 0.193 LSB and the worst threshold INL 0.232 LSB, comparators not included (stretch rows, read from the model testbench's block runs). The frontend's bandwidth, delay-match and dynamic-error rows are open for the drawn interpolation network's wiring, as before, and the extracted bank's load takes a further 4 to 5% off the bandwidth. The design notes give every attempt and its figures.
 
 ## Using it
 
@@ -95,7 +101,7 @@ make sim     # build, then the sine testbench at typical (SNDR, SFDR, power)
 make test    # build, the unit tests, then signoff run on the frontend, the comparator bank and the converter, side by side
 ```
 
-`make` builds the leaf netlists from the xschem schematics in `xschem/`, maps `rtl/encoder.sv` to kit cells and a SPICE subcircuit, and draws the frontend layout. The levels above the leaf cells are hand-written SPICE in `spice/`. Each schematic gives the reason for a size beside its device. The bias_loop and startup testbenches share the ladder and comparator loads in `benches/frontend_harness.spice`.
+`make` builds the leaf netlists from the xschem schematics in `xschem/`, maps `rtl/encoder.sv` to kit cells and a SPICE subcircuit, and draws the frontend and the comparator bank. The levels above the leaf cells are hand-written SPICE in `spice/`. Each schematic gives the reason for a size beside its device. The bias_loop and startup testbenches share the ladder and comparator loads in `benches/frontend_harness.spice`.
 
 `make encoder-flow` places and routes the encoder with the stock OpenROAD flow for sky130_fd_sc_hd (settings in `flow/encoder/`) and prints its worst setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5% derate, and its routing and antenna violations. It is the run of the `encoder_flow` testbench, with its work in `build/flow/encoder`. Set `NUM_CORES` to choose how many cores it uses (2 if unset).
 
@@ -109,11 +115,13 @@ make datasheet       # the datasheet's results table and plots, from the sign-of
 make model-sweep     # the model's SNDR against input frequency at typical
 ```
 
-## Frontend layout
+## Layout
 
-![Frontend layout](doc/frontend_layout.png)
+![Frontend and comparator bank layout](doc/layout.png)
 
-`make layout` draws the frontend with Magic from `layout/frontend.tcl`, using the kit's device generators, and writes `build/layout/frontend.gds`. The picture above was rendered from it before the comparator bank was drawn, and `make layout-picture` now renders the frontend with the bank above it into `doc/layout.png`, which the datasheet shows. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. Each slice holds its tails and its two input pairs as ABBA rows between dummies, the load and interpolation switches in one n-well row, and the load, link and tap resistors as interleaved res_high_po columns. The sizes are a table at the top of the script, so they follow the leaf schematics by hand.
+`make layout` draws the frontend (below in the picture) with Magic from `layout/frontend.tcl` and the comparator bank (above) from `layout/comparator_bank.tcl`, using the kit's device generators, and writes `build/layout/frontend.gds` and `build/layout/comparator_bank.gds`. `make layout-picture` renders the picture above from them, with the two cells stacked as drawn but not yet joined. The ladder and the encoder are not drawn yet.
+
+Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. Each slice holds its tails and its two input pairs as ABBA rows between dummies, the load and interpolation switches in one n-well row, and the load, link and tap resistors as interleaved res_high_po columns. The sizes are a table at the top of the script, so they follow the leaf schematics by hand.
 
 | Pins | Edge and layer | Position from the cell's lower-left corner |
 |---|---|---|
@@ -126,26 +134,37 @@ make model-sweep     # the model's SNDR against input frequency at typical
 
 `signoff run signoff/frontend.toml` checks the drawn cell on its own with DRC in both decks, LVS against `spice/frontend.spice`, and the bandwidth of the extracted array in `benches/frontend_alone_ac.sp`, with the references held by the testbench's own sources. The planted layout fault (`tests/faults/frontend_quad_source_open.patch`, a source strip left unconnected in every input quad) must fail its LVS. In the CI run of the results above the cell is 62,767 um2 with 4.08 pF of extracted wiring capacitance, DRC is clean, LVS matches and the fault is caught. The extracted bandwidth is 221 to 287 MHz over the corners, against 350 MHz, so that row is open (see the design notes).
 
+The comparator bank repeats one column at the frontend's output pitch of 11.1 um, so that the inputs of column k sit straight above outp(k) and outn(k). A column holds, from the bottom, the StrongARM's input pair as an ABBA row between dummies, its tail, latch and reset devices drawn mirror-symmetric about the column's axis, the SR latch, and the correction cell. The clock driver sits at the left-hand end, and clk_sample, clk_correct and clk_correct_n run along the bank as metal4 spines. The bank is 400.3 um by 72.7 um.
+
+| Bank pins | Edge and layer | Position from the cell's lower-left corner |
+|---|---|---|
+| inp1 to inp31, inn1 to inn31 | bottom, metal3 | inp(k) at 11.1 k + 47.625 um, inn(k) 1.85 um to its right |
+| onehot1 to onehot31 | top, metal3 | onehot(k) at 11.1 k + 48.55 um |
+| clk_encode | top, metal3 | 49.5 um |
+| clk | left, metal2 | 24.5 um up |
+| vss, dvdd | metal3 straps | 52.0 and 53.0 um in |
+
+`signoff run signoff/comparator_bank.toml` checks the bank alone with DRC in both decks, LVS against `spice/comparator_bank.spice`, and its bubble words (`benches/bank_words.sp`) on the extracted netlist at three corners. The planted layout fault (`tests/faults/bank_clock_taps_short.patch`) must fail its LVS.
+
 ## Testbench cost
 
-Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point, with the KLU solver. The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency. The seconds with the schematic bank are the run times of the CI run above (eight runs side by side on eight cores), with the frontend extracted and the comparator bank simulated from its schematic with estimated wire loads. The seconds with the extracted bank are single `signoff sim BENCH --corner typical` runs of `signoff/teaflash.toml` (and of `signoff/comparator_bank.toml` for bank_words), three side by side on a machine shared with other runs, with the frontend and the comparator bank both extracted. The CI run that follows the bank's redraw will replace both columns.
+Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point, with the KLU solver. The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency. The seconds with the extracted bank are the wall times of the CI run of the results above, where the three configurations ran side by side and kept about ten simulations on eight cores, so they read about a quarter above a run alone. The seconds with the schematic bank come from the CI run at the commit that added the real-number model, with the frontend extracted and the bank simulated from its schematic with estimated wire loads. The sine and midramp decks take a largest step of a fiftieth of the clock period. The ramp and midscale decks take a 25th and reltol 2e-3, which gave them the same codes at typical (design notes), so their seconds are not comparable one for one.
 
-| Testbench | Record | Conversions simulated | Seconds, schematic bank (typical, slow_cold, fast_hot) | Seconds a conversion, schematic bank | Seconds at typical, extracted bank | Seconds a conversion, extracted bank |
-|---|---|---|---|---|---|---|
-| sine, 200 MS/s | 64 conversions, 31 cycles | 71 | 428, 496, 413 | 5.8 to 7.0 | 611 | 8.6 |
-| sine, 50 MS/s low power | 64 conversions, 31 cycles | 71 | 489 (typical only) | 6.9 | 696 | 9.8 |
-| ramp | 70 conversions, 2.1 a code | 77 | 415, 457, 434 | 5.4 to 5.9 | 625 | 8.1 |
-| midramp | 32 conversions over 1 LSB | 39 | 201, 215, 213 | 5.2 to 5.5 | 301 | 7.7 |
-| midscale, each duty cycle | 12 conversions, half an LSB either side of threshold 16 | 19 | 99 to 115 | 5.2 to 6.1 | 147 and 153 | 7.7 and 8.1 |
-| bubble (comparators, correction, encoder), each duty cycle | 37 judged words | 42 | 83 to 111 | 2.0 to 2.6 | not run | |
-| frontend_tran (ladder, frontend, comparators), full rate and low power | DC sweep, then 35 conversions, 17 cycles | 38 | 275 and 355, 317 and 351, 258 and 304 | 6.8 to 9.3 with the sweep | not run | |
-| model (block runs, then Icarus) | 4096-point sine and a ramp of 9216 conversions | | 105, 109, 101, and 105 to 149 for each of 10 samples at typical | | 244 (236 and 243 at slow_cold and fast_hot), nominal only | |
-| agreement (block runs, the sine deck, Icarus) | 64 conversions, 31 cycles | 71 | 524 (typical only) | | 848, of which 603 CPU-s in the sine deck | 8.5 for the sine deck |
-| bank_words (`signoff/comparator_bank.toml`) | 40 judged words | 42 | | | 198 with KLU, 583 before | 4.7 with KLU |
+| Testbench | Conversions simulated | Seconds, schematic bank (typical, slow_cold, fast_hot) | Seconds a conversion | Seconds, extracted bank (typical, slow_cold, fast_hot) | Seconds a conversion |
+|---|---|---|---|---|---|
+| sine, 200 MS/s, 64 conversions | 71 | 428, 496, 413 | 5.8 to 7.0 | 642, 707, 602 | 8.5 to 10.0 |
+| sine, 50 MS/s low power | 71 | 489 | 6.9 | 755 | 10.6 |
+| ramp, 70 conversions | 77 | 415, 457, 434 | 5.4 to 5.9 | 466, 507, 459 | 6.0 to 6.6 |
+| midramp, 32 conversions over 1 LSB | 39 | 201, 215, 213 | 5.2 to 5.5 | 291, 304, 301 | 7.5 to 7.8 |
+| midscale, each duty cycle, 12 conversions | 19 | 99 to 115 | 5.2 to 6.1 | 112 to 127 | 5.9 to 6.7 |
+| bubble (bank and encoder), each duty cycle, 37 judged words | 42 | 83 to 111 | 2.0 to 2.6 | 172 to 206 | 4.1 to 4.9 |
+| frontend_tran, full rate and low power, DC sweep then 35 conversions | 38 | 275 to 355 | 6.8 to 9.3 with the sweep | 399 to 513 | 10.5 to 13.5 with the sweep |
+| comparator (offset search, then decision) | | | | 141, 137, 131 | |
+| model (block runs, then Icarus) | | 105, 109, 101, and 105 to 149 for each of 10 samples | | 202, 204, 194, and 277 to 486 for each of 10 samples | |
+| agreement (block runs, the sine deck, Icarus) | 71 | 524 | | 793, of which 557 CPU-s in the sine deck | 7.8 for the sine deck |
+| bank_words (`signoff/comparator_bank.toml`), 40 judged words | 42 | | | 221, 440, 218 | 5.2 to 10.5 |
 
-With the extracted bank each model run spends about 15 CPU-s on the ramped DC transfer, 87 on the AC runs, 81 on the comparator search and 36 in Icarus (27 for the sine, 9 for the ramp) at typical. The extracted bank adds 40 to 50% to each whole-converter run at typical (611 against 428 s for the sine), and the agreement testbench, at 848 s, comes close to the 15 CPU-minutes allowed for one run.
-
-In the CI run above, the runs of `signoff/teaflash.toml` added up to about 185 CPU-minutes, 177 in the rows and the rest in the planted faults. Of these the sine, ramp and midramp took 63, frontend_tran 31, the model 26, bubble 14, midscale 11, agreement 9, frontend_dc 8 and frontend_ac 6. The runs of `signoff/frontend.toml` took about 2 CPU-minutes, and the whole run took 1764 s (29 minutes) on eight cores. With the comparator bank's own configuration added, and the bank still simulated from its schematic in the converter, CI took about 250 CPU-minutes and 2991 s, the time being long because that configuration ran first and alone. `make test` now runs the three configurations side by side (the frontend and the bank on one core each, the converter on every core), and `.ci/run` prints its wall time and the CPU-minutes of its child processes at its end, also when it fails. On a machine of two cores the work must stay within CI's limit of 120 minutes, which needs CI within about 200 CPU-minutes. The transient step is a fiftieth of the clock period, because ngspice also uses it as the largest time step. The design notes give the solver settings that were tried.
+The whole CI run took 3005 s (50 minutes) on eight cores, and `.ci/run` counted 342.5 CPU-minutes in its child processes. That is over the 200 CPU-minutes within which a machine of two cores finishes inside CI's limit of 120 minutes, so CI cost is open in `signoff/pending`. Summed over the runs' wall times, which overstate CPU time by the sharing of cores, the largest parts were the model's ten mismatch samples (67 minutes, where the frontend's AC runs with the extracted bank as load took 146 to 353 CPU-s a sample against 80 without mismatch), the sine (45), frontend_tran (45), bubble (28), the ramp (24), frontend_ac (19), midramp (15), agreement (13), midscale (12), the model's three corners (10), frontend_dc (10) and noise (10). The planted faults took 6.5 minutes of wall time. The bank's configuration took about 17 minutes and the frontend's about 5. The longest single run, the agreement testbench, took 793 s, within the 15 CPU-minutes allowed for one run.
 
 ## Documents
 
