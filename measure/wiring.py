@@ -20,6 +20,7 @@ SWITCHED = ("clk_sample", "clk_correct", "clk_correct_n", "xcorrection_clk_corre
 CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)")
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+COLUMN = re.compile(r"^xcolumn\d+_")
 
 
 def value(text):
@@ -35,9 +36,9 @@ def value(text):
     return float(match.group(1)) * SCALE[suffix]
 
 
-def net_type(net, columns):
+def net_type(net):
     """A net's name with its column taken out: xcolumn7_xcomparator_set_n and set_n of column 7 read alike."""
-    name = columns.sub("", net)
+    name = COLUMN.sub("", net)
     if name == net and "_" not in net:
         name = re.sub(r"\d+$", "", net)
     return name or net
@@ -61,31 +62,27 @@ def read_wiring(path):
     return wires
 
 
-def by_type(wires, prefix="xcolumn"):
+def by_type(wires):
     """Each net type's wiring in farads, a capacitor between two types counted on both."""
-    columns = re.compile(rf"^{prefix}\d+_")
     totals = defaultdict(float)
     for first, second, farads in wires:
-        types = {net_type(first, columns), net_type(second, columns)}
+        types = {net_type(first), net_type(second)}
         for name in types:
             if name not in SUPPLIES:
                 totals[name] += farads
     return dict(totals)
 
 
-def switched_total(wires, names=SWITCHED, prefix="xcolumn"):
+def switched_total(wires, names=SWITCHED):
     """Capacitance in farads of every capacitor that touches one of the named net types, each counted once."""
-    columns = re.compile(rf"^{prefix}\d+_")
-    return sum(farads for first, second, farads in wires
-               if net_type(first, columns) in names or net_type(second, columns) in names)
+    return sum(farads for first, second, farads in wires if net_type(first) in names or net_type(second) in names)
 
 
-def coupling(wires, name, prefix="xcolumn"):
+def coupling(wires, name):
     """Capacitance in farads from one net type to every other, summed over the columns."""
-    columns = re.compile(rf"^{prefix}\d+_")
     totals = defaultdict(float)
     for first, second, farads in wires:
-        a, b = net_type(first, columns), net_type(second, columns)
+        a, b = net_type(first), net_type(second)
         if a == name and b != name:
             totals[b] += farads
         elif b == name and a != name:
