@@ -554,3 +554,8 @@ Power left for the ladder and the routed encoder
 CI time with the bank extracted
    The CI run of the bank's redraw took 3005 s on eight cores and 342.5 CPU-minutes in all, against about 250 CPU-minutes before the bank was extracted. The extracted bank's 5193 wiring capacitors add 40 to 50% to every whole-converter run, and almost double the bubble testbench. The model's block runs with mismatch cost most: the frontend's AC runs, whose operating point now holds the extracted bank with mismatch, took 146 to 353 CPU-s a sample against 80 without mismatch, so the ten samples took about 67 minutes. The levers not yet tried are an operating point for the AC runs that starts from the nominal one, a shorter frontend_tran record within its 32-conversion minimum, and a bank whose wiring falls to the power budget, which also shortens every run that holds it. No row, corner or sample is to be dropped for it.
 
+Gmin stepping in the frontend's AC decks
+   Each bias point of the frontend's AC decks finds its operating point afresh, and every one of them starts ngspice's dynamic gmin stepping, which by default lowers gmin tenfold a step. With the bank held in reset and mismatch drawn, that took most of the model's AC deck. Scratch copies of the CI run's folder for mismatch sample 7 (the model's AC deck, four runs side by side) took 361 s with the default factor, 174 s with ``.option gminfactor=30``, 151 s with 100 and 136 s with 300, and every response the deck writes agreed with the default's within 2e-7 of its largest value. A factor of 1000 took 331 s, because some points then fall back to slower methods. Without mismatch the factor of 100 took 73 s against 114 s.
+
+   The frontend's two AC decks (the model's and ``frontend_ac``) now step gmin by 100. ``signoff sim signoff/teaflash.toml model --corner typical --samples 2 -j 2`` then gave the model parameters of the CI run to eight digits and the same sine and ramp codes at typical and in samples 1 and 2, with the AC deck at 104, 86 and 108 CPU-s against 80, 266 and 255 in the CI run (the new runs shared the machine with four other simulations). ``signoff sim signoff/teaflash.toml frontend_ac --corner typical --at lowpower=0`` gives the CI run's figures exactly.
+
