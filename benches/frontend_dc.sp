@@ -30,6 +30,10 @@ xfront avdd 0 lp vinp vinn r0 r2 r4 r6 r8 r10 r12 r14 r16 r18 r20 r22 r24 r26 r2
 
 .option num_threads=1
 
+* Skip the operating point's direct Newton attempt, because it fails at every sweep point
+* and the dynamic gmin stepping that follows starts from zero anyway.
+.option noopiter
+
 .control
 save outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8
 + outp9 outn9 outp10 outn10 outp11 outn11 outp12 outn12 outp13 outn13 outp14 outn14 outp15 outn15
