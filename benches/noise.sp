@@ -54,11 +54,16 @@ xpair2 drainn pairn pairtail 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
 xpairtail pairtail dvdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1
 
 * one comparator clocked once, for its integration time
-vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+* The clock rises 0.2 ns in, because the transient starts from the operating point and has nothing to settle.
+vclk clk_source 0 pulse(0 {vdd} 0.2n 100p 100p 2.4n 5n)
 rclk clk_source clk 50
 xtimed dvdd 0 clk paircm paircm timed_t timed_tb comparator
 
 .option num_threads=1
+
+* Skip the operating point's direct Newton attempt, because it fails in every analysis here
+* and the dynamic gmin stepping that follows starts from zero anyway.
+.option noopiter
 
 * KLU has no noise analysis, so this deck solves with the sparse solver.
 .option sparse
@@ -77,15 +82,16 @@ let frontend = 1e6*onoise_total/$gain
 set frontend = "$&frontend"
 
 * take the comparator pair's white noise density at 100 MHz
-noise v(drainp, drainn) vpair dec 20 1e6 1e10
+* Sweep two points, because setplot previous finds no spectrum after a one-point noise analysis.
+noise v(drainp, drainn) vpair lin 2 100e6 200e6
 setplot previous
-let density = inoise_spectrum[40]
-let at = frequency[40]
+let density = inoise_spectrum[0]
+let at = frequency[0]
 set density = "$&density"
 echo pair density read at $&at Hz
 
 * time the integration until the drains have fallen by a pfet threshold
-tran 2p 4n
+tran 2p 0.8n
 let half = supply/2
 let fallen = supply - 0.45
 meas tran integration trig v(clk) val=half rise=1 targ v(xtimed.xstrongarm.drain_p) val=fallen fall=1
