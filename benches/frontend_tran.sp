@@ -51,6 +51,11 @@ rinn vinn_source vinn 50
 xpath avdd dvdd 0 vinp vinn vref_top vref_bot clk lowpower frontend_path
 
 .option num_threads=1
+
+* Skip the operating point's direct Newton attempt, because it fails at every sweep point and
+* before the sine, and the dynamic gmin stepping that follows starts from zero anyway.
+.option noopiter
+
 .tran {tclk/50} {(conversions+skip+1)*tclk + tclk/2}
 
 .control
