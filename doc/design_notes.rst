@@ -559,3 +559,33 @@ Gmin stepping in the frontend's AC decks
 
    The frontend's two AC decks (the model's and ``frontend_ac``) now step gmin by 100. ``signoff sim signoff/teaflash.toml model --corner typical --samples 2 -j 2`` then gave the model parameters of the CI run to eight digits and the same sine and ramp codes at typical and in samples 1 and 2, with the AC deck at 104, 86 and 108 CPU-s against 80, 266 and 255 in the CI run (the new runs shared the machine with four other simulations). ``signoff sim signoff/teaflash.toml frontend_ac --corner typical --at lowpower=0`` gives the CI run's figures exactly.
 
+Direct Newton attempts in the block testbenches
+   Under signoff, ngspice runs in its HSPICE compatibility mode, in which a DC sweep solves a whole operating point at every point. In ``frontend_dc``, ``frontend_tran`` and ``noise`` every one of those operating points fails its direct Newton attempt and falls back to dynamic gmin stepping, which starts again from zero: 111 of 111 sweep points in ``frontend_dc`` at all three corners, the 45 sweep points of ``frontend_tran`` and its sine's operating point, and all four analyses of ``noise``. ``.option noopiter`` skips the attempt and reaches the same solutions. Each change was compared with ``signoff sim signoff/teaflash.toml BENCH --corner typical`` in every mode the configuration runs, old and new deck on the same build. The seconds are ngspice run times on a shared machine.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 13 13 22 32
+
+      * - Testbench
+        - Seconds before
+        - Seconds after
+        - Change
+        - Figures
+      * - frontend_tran, full rate and low power
+        - 407 and 504
+        - 292 and 396
+        - ``noopiter``
+        - Transfer and sine records byte for byte the same. Dynamic error 0.634 and 0.467 LSB rms, 1.09 and 0.817 LSB worst, common gain 0.940 and 0.957, unchanged.
+      * - frontend_dc, full rate and low power
+        - 66 and 112
+        - 27 and 65
+        - ``noopiter``
+        - Threshold error 0.0528 and 0.109 LSB, INL 0.0350 and 0.0709 LSB, smallest gain 4.15 and 4.68, every crossing and slope unchanged, also at slow_cold (94 to 57 s) and fast_hot (54 to 32 s).
+      * - noise, full rate and low power
+        - 278 and 301
+        - 78 and 84
+        - ``noopiter``, the timed clock edge at 0.2 ns and the transient to 0.8 ns in place of 1 and 4 ns, the pair's density from a two-point sweep at 100 MHz
+        - Total 240 and 215 uV, comparator 789 uV, frontend gain 4.17 and 4.69, unchanged. The drains have fallen by 0.30 ns.
+
+   Tried and not kept: ``reltol=2e-3`` on frontend_tran's sine moved the rms error from 0.634 to 0.646 LSB and the pairs from 135 to 133; a largest step of a 25th of the clock period saved nothing and moved the worst error from 1.093 to 1.111 LSB; a 40 mV sweep step kept every full-rate figure but moved the low-power worst error from 0.817 to 0.956 LSB. ``reltol=2e-3`` saved nothing on the bubble testbench, moved the correction delay at 45% high time from 287.9 to 296.6 ps and stopped the post on a word with three hot positions at 50%. On startup it moved the low-power start-up time from 199.48 to 199.52 ns for 10% of time. On mode_change and bias_loop the saving was within the timing noise, and bank_words converges directly and already takes KLU. Source stepping in place of gmin stepping moved outputs by up to 53 uV.
+
