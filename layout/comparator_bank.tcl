@@ -220,6 +220,14 @@ foreach net {inp inn} y [list $y_inp $y_inn] {
 riser inp [expr {-$in_half}] [list $y_inp] 0.2 $y_inn
 riser inn $in_half [list $y_inn] 0.2 $y_inn
 
+# Run a vss line between the input tracks and the pair, tied to the dummies at both ends. The
+# upper input track otherwise couples more to the tail and drains than the lower one, and the
+# tail's kick at every clock edge then reads as about 4 mV of offset.
+set y_input_shield 3.3
+hwire metal2 $y_input_shield -3.75 3.75
+via1 -3.75 $y_input_shield
+via1 3.75 $y_input_shield
+
 # Cross the set_n and reset_n gate tracks in opposite order in the nfet and pfet rows, so
 # that each of them has the ntap row above it once and the clk_sample track beside it twice.
 set yb 11.0
@@ -366,6 +374,16 @@ for {set k 1} {$k <= $columns} {incr k} {
     via3 [expr {$xc + 4.0}] $y_sample
     via3 [expr {$xc - 1.5}] $y_correct
     via3 [expr {$xc + 4.3}] $y_correct_n
+}
+
+# Run a vss line on metal3 along every column boundary and beside both end columns, over the
+# StrongARM and latch. Without it set_n(k) couples to reset_n(k-1) and the end columns face the
+# supply straps, which moved each comparator's offset by about 1.7 mV with the decision of each
+# neighbour and by about 3 mV at the ends.
+for {set k 1} {$k <= $columns + 1} {incr k} {
+    set x [expr {$x_first + ($k - 1.5) * $pitch}]
+    vwire metal3 $x $y_ptap0 $y_ptap5
+    foreach y [list $y_ptap0 $y_ptap1 $y_ptap3 $y_ptap5] { via2 $x $y }
 }
 
 # Run the li of each tie row 0.1 um past its ends, because the last contact of a row
