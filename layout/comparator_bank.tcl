@@ -241,12 +241,12 @@ wire_row vss $y_ptap1 \
 
 # cross-coupled and reset pfets
 set yb 21.8
-fet p 2 0.3 -3.25 $yb clk_sample dvdd drain_p
-fet p 2 0.3 -1.95 $yb clk_sample dvdd set_n
+fet p 1 0.3 -3.25 $yb clk_sample dvdd drain_p
+fet p 1 0.3 -1.95 $yb clk_sample dvdd set_n
 fet p 4 0.15 -0.65 $yb reset_n dvdd set_n
 fet p 4 0.15 0.65 $yb set_n reset_n dvdd
-fet p 2 0.3 1.95 $yb clk_sample reset_n dvdd
-fet p 2 0.3 3.25 $yb clk_sample drain_n dvdd
+fet p 1 0.3 1.95 $yb clk_sample reset_n dvdd
+fet p 1 0.3 3.25 $yb clk_sample drain_n dvdd
 wire_row dvdd $y_ntap_sa \
     [dict create drain_p 20.7 drain_n 20.7 set_n 21.3 reset_n 21.3] \
     [dict create set_n 26.6 clk_sample 27.2 reset_n 27.8]
@@ -418,8 +418,8 @@ via2 $x_dvdd_right $y_tb
 set driver_n {
     clk clk_buffer_n {2}
     clk_buffer_n clk_buffer {4 4}
-    clk_buffer clk_sample_n {4 4 4 4}
-    clk_sample_n clk_sample {4 4 4 4 4 4 4 4 4 4}
+    clk_buffer clk_sample_n {4 4 4}
+    clk_sample_n clk_sample {4 4 4 4 4 4 4 2}
     clk_buffer clk_correct {4 4 4 4 4 4 4}
     clk_correct clk_correct_n {4 4 4}
     clk_sample_n clk_encode {3}
@@ -427,8 +427,8 @@ set driver_n {
 set driver_p {
     clk clk_buffer_n {4}
     clk_buffer_n clk_buffer {8 8 4}
-    clk_buffer clk_sample_n {8 8 8 8 8 4}
-    clk_sample_n clk_sample {8 8 8 8 8 8 8 8 8 8 8 8 8 8 8}
+    clk_buffer clk_sample_n {8 8 8 8 2}
+    clk_sample_n clk_sample {8 8 8 8 8 8 8 8 8 8 8 4}
     clk_buffer clk_correct {8 8 8 8 8 8 8 8 8}
     clk_correct clk_correct_n {8 8 8}
     clk_sample_n clk_encode {8}
