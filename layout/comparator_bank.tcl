@@ -231,8 +231,8 @@ via1 3.75 $y_input_shield
 # Cross the set_n and reset_n gate tracks in opposite order in the nfet and pfet rows, so
 # that each of them has the ntap row above it once and the clk_sample track beside it twice.
 set yb 11.0
-fet n 4 0.15 -0.5 $yb clk_sample vss tail
-fet n 4 0.15 0.5 $yb clk_sample tail vss
+fet n 3 0.15 -0.5 $yb clk_sample vss tail
+fet n 3 0.15 0.5 $yb clk_sample tail vss
 fet n 6 0.15 -2.2 $yb reset_n set_n drain_p
 fet n 6 0.15 2.2 $yb set_n drain_n reset_n
 wire_row vss $y_ptap1 \
@@ -241,12 +241,12 @@ wire_row vss $y_ptap1 \
 
 # cross-coupled and reset pfets
 set yb 21.8
-fet p 1 0.3 -3.25 $yb clk_sample dvdd drain_p
-fet p 1 0.3 -1.95 $yb clk_sample dvdd set_n
+fet p 2 0.3 -3.25 $yb clk_sample dvdd drain_p
+fet p 2 0.3 -1.95 $yb clk_sample dvdd set_n
 fet p 4 0.15 -0.65 $yb reset_n dvdd set_n
 fet p 4 0.15 0.65 $yb set_n reset_n dvdd
-fet p 1 0.3 1.95 $yb clk_sample reset_n dvdd
-fet p 1 0.3 3.25 $yb clk_sample drain_n dvdd
+fet p 2 0.3 1.95 $yb clk_sample reset_n dvdd
+fet p 2 0.3 3.25 $yb clk_sample drain_n dvdd
 wire_row dvdd $y_ntap_sa \
     [dict create drain_p 20.7 drain_n 20.7 set_n 21.3 reset_n 21.3] \
     [dict create set_n 26.6 clk_sample 27.2 reset_n 27.8]
@@ -254,8 +254,8 @@ wire_row dvdd $y_ntap_sa \
 # SR latch pfets
 set yb 30.8
 fet p 1.5 0.15 -2.0 $yb set_n dvdd set
-fet p 2 0.15 -0.7 $yb t dvdd tb
-fet p 2 0.15 0.7 $yb tb t dvdd
+fet p 2.6 0.15 -0.7 $yb t dvdd tb
+fet p 2.6 0.15 0.7 $yb tb t dvdd
 fet p 1.5 0.15 2.0 $yb reset_n reset dvdd
 wire_row dvdd $y_ntap_latch \
     [dict create set 29.7 reset 29.7 tb 30.3 t 30.3] \
@@ -379,10 +379,12 @@ for {set k 1} {$k <= $columns} {incr k} {
 # Run a vss line on metal3 along every column boundary and beside both end columns, over the
 # StrongARM and latch. Without it set_n(k) couples to reset_n(k-1) and the end columns face the
 # supply straps, which moved each comparator's offset by about 1.7 mV with the decision of each
-# neighbour and by about 3 mV at the ends.
+# neighbour and by about 3 mV at the ends. The line stops short of the clk_sample risers, which
+# already stand between the boundary and set_n or reset_n there, to keep it off the clock.
 for {set k 1} {$k <= $columns + 1} {incr k} {
     set x [expr {$x_first + ($k - 1.5) * $pitch}]
-    vwire metal3 $x $y_ptap0 $y_ptap5
+    vwire metal3 $x $y_ptap0 17.4
+    vwire metal3 $x 28.0 $y_ptap5
     foreach y [list $y_ptap0 $y_ptap1 $y_ptap3 $y_ptap5] { via2 $x $y }
 }
 
@@ -402,7 +404,7 @@ foreach y [list $y_ptap3 $y_ptap5 $y_ptap6] {
 }
 set x_well_left [expr {$x_dvdd_left - 0.5}]
 set x_well_right [expr {$x_dvdd_right + 0.6}]
-rect nwell $x_well_left 19.3 $x_well_right 33.6
+rect nwell $x_well_left 19.3 $x_well_right 34.1
 rect nwell $x_well_left 57.1 $x_well_right 70.5
 foreach y [list $y_ntap_sa $y_ntap_latch $y_ntap_b1 $y_ntap_b2] {
     tie ntap [expr {$x_well_left + 0.2}] [expr {$x_well_right - 0.2}] $y
@@ -418,8 +420,8 @@ via2 $x_dvdd_right $y_tb
 set driver_n {
     clk clk_buffer_n {2}
     clk_buffer_n clk_buffer {4 4}
-    clk_buffer clk_sample_n {4 4 4}
-    clk_sample_n clk_sample {4 4 4 4 4 4 4 2}
+    clk_buffer clk_sample_n {4 4 4 2}
+    clk_sample_n clk_sample {4 4 4 4 4 4 4 4 4}
     clk_buffer clk_correct {4 4 4 4 4 4 4}
     clk_correct clk_correct_n {4 4 4}
     clk_sample_n clk_encode {3}
@@ -427,8 +429,8 @@ set driver_n {
 set driver_p {
     clk clk_buffer_n {4}
     clk_buffer_n clk_buffer {8 8 4}
-    clk_buffer clk_sample_n {8 8 8 8 2}
-    clk_sample_n clk_sample {8 8 8 8 8 8 8 8 8 8 8 4}
+    clk_buffer clk_sample_n {8 8 8 8 8}
+    clk_sample_n clk_sample {8 8 8 8 8 8 8 8 8 8 8 8 8 8}
     clk_buffer clk_correct {8 8 8 8 8 8 8 8 8}
     clk_correct clk_correct_n {8 8 8}
     clk_sample_n clk_encode {8}
@@ -461,7 +463,7 @@ set x_driver_right [expr {$x + 0.5}]
 wire_row dvdd $y_driver_tap_p $driver_under_p $driver_over_p
 ptap 0.5 [expr {$x_vss_left + 0.3}] $y_driver_tap_n
 rect nwell 0.5 27.2 [expr {$x_driver_right + 0.5}] 41.5
-ntap 0.9 $x_driver_right $y_driver_tap_p
+tie ntap 0.9 $x_driver_right $y_driver_tap_p
 hwire metal2 $y_driver_tap_p $x_driver_right $x_dvdd_left
 
 # clock driver risers, and the outputs to the spines and the top edge

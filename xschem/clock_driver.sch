@@ -11,9 +11,9 @@ T {input inverter, 4/2,
 light load on the clock pin} 20 150 0 0 0.2 0.2 {}
 T {second stage, 20/8,
 fans out to both branches} 220 150 0 0 0.2 0.2 {}
-T {spine predriver, 34/12,
+T {spine predriver, 40/14,
 taper of about 3} 420 150 0 0 0.2 0.2 {}
-T {spine driver, 92/30, 31 comparator
+T {spine driver, 112/36, 31 comparator
 tails and wire in 80 ps} 620 150 0 0 0.2 0.2 {}
 T {encoder branch, 8/3,
 ten flip-flop clocks} 920 150 0 0 0.2 0.2 {}
@@ -188,7 +188,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=M5
 L=0.15
-W=34
+W=40
 nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,7 +202,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=M6
 L=0.15
-W=12
+W=14
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,7 +216,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=M7
 L=0.15
-W=92
+W=112
 nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -230,7 +230,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 60 0 0 {name=M8
 L=0.15
-W=30
+W=36
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

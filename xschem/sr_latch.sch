@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Set-reset latch} 0 -300 0 0 0.5 0.5 {}
-T {M7, M9: latch pull-ups, 2 um, each drives two correction inputs
+T {M7, M9: latch pull-ups, 2.6 um, each drives two correction inputs
 M8, M10: 0.5 um pull-downs} 280 -200 0 0 0.2 0.2 {}
 T {M1, M2: buffer, the only load
 on the comparator output} 20 160 0 0 0.2 0.2 {}
@@ -179,7 +179,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 340 -60 0 0 {name=M7
 L=0.15
-W=2
+W=2.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,7 +207,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 540 -60 0 0 {name=M9
 L=0.15
-W=2
+W=2.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

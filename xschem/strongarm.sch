@@ -6,18 +6,19 @@ V {}
 S {}
 E {}
 T {StrongARM comparator} 0 -400 0 0 0.5 0.5 {}
-T {M8, M9: output reset, 1/0.3, narrow for
-clock load, long for release-skew offset} 100 -310 0 0 0.2 0.2 {}
+T {M8, M9: output reset, 2/0.3, their release skew is
+offset, and 1 um leaves the outputs short of dvdd
+at 200 MHz at slow_cold} 100 -310 0 0 0.2 0.2 {}
 T {M6, M7: latch pfets,
 wide for matching} 270 -210 0 0 0.2 0.2 {}
 T {M4, M5: latch nfets, wide
 for matching, short for speed} 270 -30 0 0 0.2 0.2 {}
-T {M10, M11: drain reset, 1/0.3,
-as M8 and M9} -40 -70 0 0 0.2 0.2 {}
+T {M10, M11: drain reset,
+its release skew is offset} -40 -70 0 0 0.2 0.2 {}
 T {M1, M2: input pair, 4 um2 each,
 below the lvt mismatch} 0 110 0 0 0.2 0.2 {}
-T {clocked tail, strong
-for fast integration} 350 210 0 0 0.2 0.2 {}
+T {clocked tail, 6 um,
+narrowed for clock power} 350 210 0 0 0.2 0.2 {}
 N 60 -220 660 -220 {lab=dvdd}
 N 160 -220 160 -190 {lab=dvdd}
 N 220 -220 220 -190 {lab=dvdd}
@@ -125,7 +126,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M3
 L=0.15
-W=8
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -195,7 +196,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 140 -160 0 0 {name=M8
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,7 +210,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 -160 0 1 {name=M9
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -223,7 +224,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=M10
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -237,7 +238,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 1 {name=M11
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
