@@ -220,11 +220,19 @@ foreach net {inp inn} y [list $y_inp $y_inn] {
 riser inp [expr {-$in_half}] [list $y_inp] 0.2 $y_inn
 riser inn $in_half [list $y_inn] 0.2 $y_inn
 
+# Run a vss line between the input tracks and the pair, tied to the dummies at both ends. The
+# upper input track otherwise couples more to the tail and drains than the lower one, and the
+# tail's kick at every clock edge then reads as about 4 mV of offset.
+set y_input_shield 3.3
+hwire metal2 $y_input_shield -3.75 3.75
+via1 -3.75 $y_input_shield
+via1 3.75 $y_input_shield
+
 # Cross the set_n and reset_n gate tracks in opposite order in the nfet and pfet rows, so
 # that each of them has the ntap row above it once and the clk_sample track beside it twice.
 set yb 11.0
-fet n 4 0.15 -0.5 $yb clk_sample vss tail
-fet n 4 0.15 0.5 $yb clk_sample tail vss
+fet n 3 0.15 -0.5 $yb clk_sample vss tail
+fet n 3 0.15 0.5 $yb clk_sample tail vss
 fet n 6 0.15 -2.2 $yb reset_n set_n drain_p
 fet n 6 0.15 2.2 $yb set_n drain_n reset_n
 wire_row vss $y_ptap1 \
@@ -246,8 +254,8 @@ wire_row dvdd $y_ntap_sa \
 # SR latch pfets
 set yb 30.8
 fet p 1.5 0.15 -2.0 $yb set_n dvdd set
-fet p 2 0.15 -0.7 $yb t dvdd tb
-fet p 2 0.15 0.7 $yb tb t dvdd
+fet p 2.6 0.15 -0.7 $yb t dvdd tb
+fet p 2.6 0.15 0.7 $yb tb t dvdd
 fet p 1.5 0.15 2.0 $yb reset_n reset dvdd
 wire_row dvdd $y_ntap_latch \
     [dict create set 29.7 reset 29.7 tb 30.3 t 30.3] \
@@ -368,6 +376,18 @@ for {set k 1} {$k <= $columns} {incr k} {
     via3 [expr {$xc + 4.3}] $y_correct_n
 }
 
+# Run a vss line on metal3 along every column boundary and beside both end columns, over the
+# StrongARM and latch. Without it set_n(k) couples to reset_n(k-1) and the end columns face the
+# supply straps, which moved each comparator's offset by about 1.7 mV with the decision of each
+# neighbour and by about 3 mV at the ends. The line stops short of the clk_sample risers, which
+# already stand between the boundary and set_n or reset_n there, to keep it off the clock.
+for {set k 1} {$k <= $columns + 1} {incr k} {
+    set x [expr {$x_first + ($k - 1.5) * $pitch}]
+    vwire metal3 $x $y_ptap0 17.4
+    vwire metal3 $x 28.0 $y_ptap5
+    foreach y [list $y_ptap0 $y_ptap1 $y_ptap3 $y_ptap5] { via2 $x $y }
+}
+
 # Run the li of each tie row 0.1 um past its ends, because the last contact of a row
 # can land 0.05 um from the end, short of the li enclosure rule.
 proc tie {kind x1 x2 y} {
@@ -384,7 +404,7 @@ foreach y [list $y_ptap3 $y_ptap5 $y_ptap6] {
 }
 set x_well_left [expr {$x_dvdd_left - 0.5}]
 set x_well_right [expr {$x_dvdd_right + 0.6}]
-rect nwell $x_well_left 19.3 $x_well_right 33.6
+rect nwell $x_well_left 19.3 $x_well_right 34.1
 rect nwell $x_well_left 57.1 $x_well_right 70.5
 foreach y [list $y_ntap_sa $y_ntap_latch $y_ntap_b1 $y_ntap_b2] {
     tie ntap [expr {$x_well_left + 0.2}] [expr {$x_well_right - 0.2}] $y
@@ -400,8 +420,8 @@ via2 $x_dvdd_right $y_tb
 set driver_n {
     clk clk_buffer_n {2}
     clk_buffer_n clk_buffer {4 4}
-    clk_buffer clk_sample_n {4 4 4 4}
-    clk_sample_n clk_sample {4 4 4 4 4 4 4 4 4 4}
+    clk_buffer clk_sample_n {4 4 4 2}
+    clk_sample_n clk_sample {4 4 4 4 4 4 4 4 4}
     clk_buffer clk_correct {4 4 4 4 4 4 4}
     clk_correct clk_correct_n {4 4 4}
     clk_sample_n clk_encode {3}
@@ -409,8 +429,8 @@ set driver_n {
 set driver_p {
     clk clk_buffer_n {4}
     clk_buffer_n clk_buffer {8 8 4}
-    clk_buffer clk_sample_n {8 8 8 8 8 4}
-    clk_sample_n clk_sample {8 8 8 8 8 8 8 8 8 8 8 8 8 8 8}
+    clk_buffer clk_sample_n {8 8 8 8 8}
+    clk_sample_n clk_sample {8 8 8 8 8 8 8 8 8 8 8 8 8 8}
     clk_buffer clk_correct {8 8 8 8 8 8 8 8 8}
     clk_correct clk_correct_n {8 8 8}
     clk_sample_n clk_encode {8}
@@ -443,7 +463,7 @@ set x_driver_right [expr {$x + 0.5}]
 wire_row dvdd $y_driver_tap_p $driver_under_p $driver_over_p
 ptap 0.5 [expr {$x_vss_left + 0.3}] $y_driver_tap_n
 rect nwell 0.5 27.2 [expr {$x_driver_right + 0.5}] 41.5
-ntap 0.9 $x_driver_right $y_driver_tap_p
+tie ntap 0.9 $x_driver_right $y_driver_tap_p
 hwire metal2 $y_driver_tap_p $x_driver_right $x_dvdd_left
 
 # clock driver risers, and the outputs to the spines and the top edge

@@ -6,8 +6,9 @@ V {}
 S {}
 E {}
 T {StrongARM comparator} 0 -400 0 0 0.5 0.5 {}
-T {M8, M9: output reset, 2/0.3,
-their release skew is offset} 100 -310 0 0 0.2 0.2 {}
+T {M8, M9: output reset, 2/0.3, their release skew is
+offset, and 1 um leaves the outputs short of dvdd
+at 200 MHz at slow_cold} 100 -310 0 0 0.2 0.2 {}
 T {M6, M7: latch pfets,
 wide for matching} 270 -210 0 0 0.2 0.2 {}
 T {M4, M5: latch nfets, wide
@@ -16,8 +17,8 @@ T {M10, M11: drain reset,
 its release skew is offset} -40 -70 0 0 0.2 0.2 {}
 T {M1, M2: input pair, 4 um2 each,
 below the lvt mismatch} 0 110 0 0 0.2 0.2 {}
-T {clocked tail, strong
-for fast integration} 350 210 0 0 0.2 0.2 {}
+T {clocked tail, 6 um,
+narrowed for clock power} 350 210 0 0 0.2 0.2 {}
 N 60 -220 660 -220 {lab=dvdd}
 N 160 -220 160 -190 {lab=dvdd}
 N 220 -220 220 -190 {lab=dvdd}
@@ -125,7 +126,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M3
 L=0.15
-W=8
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
