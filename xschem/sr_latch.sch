@@ -7,6 +7,7 @@ S {}
 E {}
 T {Set-reset latch} 0 -300 0 0 0.5 0.5 {}
 T {M7, M9: latch pull-ups, 2.6 um, each drives two correction inputs
+and sets how soon the rising output follows the falling one
 M8, M10: 0.5 um pull-downs} 280 -200 0 0 0.2 0.2 {}
 T {M1, M2: buffer, the only load
 on the comparator output} 20 160 0 0 0.2 0.2 {}
