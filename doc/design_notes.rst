@@ -543,13 +543,118 @@ Comparator offset and decision time on the extracted bank
    The figures come from ``signoff sim signoff/teaflash.toml comparator --corner CORNER`` (the schematic row with ``--schematic``). Each run took 170 to 190 CPU-s on the first drawing, extracted, and 119 on the schematic. The symmetric drawing took the common offset from -12.7 to -4.2 mV, but the row still fails at every corner, and so does ``comparator_decision`` at slow_cold, where the wiring on set_n, reset_n and the drains slows regeneration. Both drawings show the offset growing from column 1 to column 31. Every inner column is the same in the extracted netlist, and the only coupling between columns found so far is set_n(k) to reset_n(k-1), 0.43 fF at each boundary, which is a suspect but not a shown cause.
 
 Correction delay and the encoder's input delay
-   ``signoff sim signoff/teaflash.toml bubble --corner slow_cold`` gives a correction delay of 395.8 ps with the redrawn bank, at 50% and 55% clock high time (425.9 ps with the first drawing, 230.9 ps on the schematic, from which the encoder's input delay had been set). At typical and fast_hot it is 287.9 and 232.5 ps, and no word is miscorrected at any of the three corners. The shared clk_correct_n inverter did not lengthen it. The encoder's SDC now gives the one-hot inputs 0.396 ns after the falling edge of clk.
+   ``signoff sim signoff/teaflash.toml bubble --corner slow_cold`` gave a correction delay of 395.8 ps with the redrawn bank, at 50% and 55% clock high time (425.9 ps with the first drawing, 230.9 ps on the schematic, from which the encoder's input delay had been set). At typical and fast_hot it was 287.9 and 232.5 ps, and no word was miscorrected at any of the three corners. The shared clk_correct_n inverter did not lengthen it. The encoder's SDC now gives the one-hot inputs 0.396 ns after the falling edge of clk. With the shielded bank of the next section the same run gives 394.3 ps (393.96 and 394.29 ps at 45% and 55% high time) and 286.05 ps at typical, with no word miscorrected, so the SDC's input delay still holds by 1.7 ps.
+
+Systematic offset along the bank
+   The offsets of columns 1, 16 and 31 fell along the redrawn bank (-0.54, -4.02 and -7.90 mV at typical). Two scratch copies of the comparator testbench were run on it, extracted, at typical, one with every held column above its threshold and one with every held column below. With every neighbour above, the three offsets were -0.54, -2.30 and -6.14 mV, and with every neighbour below -2.26, -5.82 and -7.90 mV. Each neighbour therefore moved a comparator by about 1.7 mV with its own decision, and column 16, which has two neighbours, by 3.5 mV. With all neighbours alike the offsets still fell by about 5.6 mV from column 1 to column 31.
+
+   Two edited copies of the extracted netlist showed the rest. Without the wiring capacitors of inp and inn, all three offsets rose by 4.4 to 4.6 mV. Without any capacitor between two columns, the fall along the bank remained (3.14, 0.30 and -2.66 mV), because the end columns then face the supply straps. So the offset had two causes. The inn track, 0.6 um nearer the input pair, coupled 0.56 fF to the tail against 0.39 fF for inp, and the tail's fall at every clock edge kicked inn down through the 4 kOhm source, about -4.4 mV at every column. The set_n and reset_n risers also coupled across the column boundary to the neighbour's opposite output (0.43 fF), or at the ends to the supply straps, and a fraction of a femtofarad between set_n and reset_n is worth about 6 mV.
+
+   A vss line on metal2 now runs between the input tracks and the pair, tied to the input dummies at both ends, and brings the tail coupling of inp and inn to 0.383 and 0.384 fF. A 0.4 um vss line on metal3 runs along every column boundary and beside both end columns, with a via onto each vss tap row it crosses, and the coupling across a boundary fell from 0.43 to 0.12 fF. A neighbour's decision now moves an offset by about 0.5 mV (0.38, -0.22 and -1.34 mV with every neighbour above). The remaining fall of about 1.7 mV from column 1 to column 31 comes from the end columns, whose outer output still sees about 0.17 fF more of the straps than an inner output sees of its neighbour.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 18
+
+      * - Bank
+        - Corner
+        - Offsets 1, 16, 31 (mV)
+        - Systematic (mV)
+        - Decision (ns)
+      * - shielded
+        - typical
+        - 0.38, -0.70, -1.86
+        - -0.73
+        - 0.549
+      * - shielded
+        - slow_cold
+        - 0.14, -0.86, -1.82
+        - -0.85
+        - 0.784
+      * - shielded
+        - fast_hot
+        - 0.54, -0.66, -1.98
+        - -0.70
+        - 0.478
+      * - kept
+        - typical
+        - 0.46, -0.62, -1.82
+        - -0.66
+        - 0.556
+      * - kept
+        - slow_cold
+        - 0.22, -0.82, -1.78
+        - -0.79
+        - 0.781
+      * - kept
+        - fast_hot
+        - 0.62, -0.62, -1.94
+        - -0.65
+        - 0.487
+
+   The figures come from ``signoff sim signoff/teaflash.toml comparator --corner CORNER`` on the bank extracted. The shielded bank met ``comparator_systematic_offset`` at all three corners. The kept drawing adds the changes of the third power attempt below, with the column shields broken over the clk_sample risers (0.13 fF across a boundary).
+
+Low-power power row, three more attempts
+   Each attempt started from the shielded bank and was judged by the bank's switched wiring (``python3 -m measure.wiring build/extracted/comparator_bank.spice``), the comparator testbench and the sine in low-power mode (``signoff sim signoff/teaflash.toml sine --corner typical --at lowpower=1 --at fclk_mhz=50``). The reset pfets hold about 24 fF of the 38 fF that each column puts on clk_sample, so the first two attempts narrowed them and scaled the clk_sample driver with its load.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 14 12 12 16
+
+      * - Attempt
+        - Switched wiring (fF)
+        - Power (mW)
+        - dvdd (mW)
+        - Kept
+      * - reset pfets 1/0.3 um, clk_sample driver 92/30 and predriver 34/12 um
+        - 2318.0
+        - 4.036
+        - 1.195
+        - no, no decision at slow_cold
+      * - reset pfets 0.7/0.3 um, tail 6 um, driver 74/24 and 28/10 um, shields broken at the clk_sample risers, latch pull-ups 2.6 um
+        - 2268.7
+        - 3.999
+        - 1.158
+        - no, no decision at typical
+      * - reset pfets back at 2/0.3 um, otherwise as the second, with the driver at 112/36 and 40/14 um
+        - 2311.0
+        - 4.086
+        - 1.245
+        - yes
+
+   The second attempt met the row only because the reset phase lasts 10 ns at 50 MS/s. At 200 MHz it lasts 2.5 ns, and with 0.7/0.3 um pfets reset_n of column 16 reached only 1.83 V by the next rising edge (scratch transient of the extracted bank at typical), so the loser of one decision started the next one lower and no output moved for the +-1 mV of the decision run. With 1/0.3 um pfets the same happened at slow_cold. The kept drawing gives 4.086 mW (SNDR 30.86 dB) in low power and 14.787 mW (SNDR 29.66 dB) at full rate, at typical, so ``power_50_lowpower`` stays in the pending list after these three recorded attempts. The next path is a reset pfet of the same W/L at the shortest length (1/0.15 against 2/0.3 um), which keeps the reset current and takes about 0.5 pF off clk_sample over the bank, and its release-skew offset then rests on a quarter of the gate area, so the model testbench's offset sigma must be rerun with it.
+
+Decision time, three attempts
+   A scratch transient of column 16 at typical, 1 mV above its offset, counted from clk_sample crossing 0.9 V, had drain_p crossing 0.9 V at 124 ps, set_n at 248 ps (reset_n still at 0.92 V), the latch's set node at 404 ps, tb at 460 ps and t at 542 ps. The rising output comes about 85 ps after the falling one, pulled up only by its latch pull-up.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 16 16 16
+
+      * - Attempt
+        - typical (ns)
+        - slow_cold (ns)
+        - Kept
+      * - reset pfets 1/0.3 um (less junction on set_n, reset_n and the drains)
+        - 0.547
+        - no decision with the second
+        - no
+      * - latch pull-ups M7 and M9 at 2.6 um
+        - 0.542
+        - no decision with the weak reset pfets
+        - yes, 0.556 and 0.781 in the kept drawing
+      * - latch inputs M1 and M3 at 2.6 um as well, on the kept drawing
+        - 0.531
+        - 0.749
+        - no
+
+   The wider latch inputs gain 25 to 30 ps, but add about 1.9 fF of gate to set_n and reset_n, which switch every cycle, and raised the low-power sine from 4.086 to 4.096 mW. ``comparator_decision`` stays in the pending list with 0.781 ns at slow_cold. Reaching 0.6 ns needs about a quarter less capacitance on set_n, reset_n and the drains (11.5, 11.5 and 8.3 fF of wiring a column against 21 fF of gate on each output), which a shorter column with the latch beside the StrongARM would give.
 
 Model's comparator offsets against steady clocking
    The model's comparator deck finds each offset from one clock edge after the operating point, and with the redrawn bank it reads a mean offset of +0.32 mV at typical (+0.33 at slow_cold, +0.40 at fast_hot, in the model testbench of the CI run). The comparator testbench, which reads the second of two edges at 200 MHz, finds -4.15 mV for the same bank. The model therefore leaves out about 4.5 mV of common threshold shift, a sixth of an LSB, which moves the thresholds together and so touches neither DNL nor INL. The agreement testbench still reads a gap of 0.11 dB. The model deck keeps its single edge until the bank's common offset is mended.
 
 Power left for the ladder and the routed encoder
-   With the frontend and the redrawn bank extracted, the sine at typical takes 14.84 mW at 200 MS/s and 4.10 mW at 50 MS/s (CI run of the bank's redraw). The ladder's drawing adds only capacitance on its taps, which are static, and the routed encoder adds the wiring of its 31 one-hot inputs and clock, which the estimated wire loads already hold at 12 fF a line. So 0.16 mW is left at full rate for any rise in those, and none in low-power mode, where the bank must first give back at least 0.10 mW.
+   With the frontend and the kept bank extracted, the sine at typical takes 14.787 mW at 200 MS/s and 4.086 mW at 50 MS/s (``signoff sim`` of the kept drawing). The ladder's drawing adds only capacitance on its taps, which are static, and the routed encoder adds the wiring of its 31 one-hot inputs and clock, which the estimated wire loads already hold at 12 fF a line. So about 0.2 mW is left at full rate for any rise in those, and none in low-power mode, where the bank must first give back at least 0.09 mW.
 
 CI time with the bank extracted
    The CI run of the bank's redraw took 3005 s on eight cores and 342.5 CPU-minutes in all, against about 250 CPU-minutes before the bank was extracted. The extracted bank's 5193 wiring capacitors add 40 to 50% to every whole-converter run, and almost double the bubble testbench. The model's block runs with mismatch cost most: the frontend's AC runs, whose operating point now holds the extracted bank with mismatch, took 146 to 353 CPU-s a sample against 80 without mismatch, so the ten samples took about 67 minutes. The levers not yet tried are an operating point for the AC runs that starts from the nominal one, a shorter frontend_tran record within its 32-conversion minimum, and a bank whose wiring falls to the power budget, which also shortens every run that holds it. No row, corner or sample is to be dropped for it.
