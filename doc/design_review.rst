@@ -140,12 +140,12 @@ The plan was reviewed before any circuit existed, by reading the kit's models an
    * - Y1
      - With the extracted bank in the converter, power at typical is 15.23 mW at 200 MS/s (dvdd 3.42 to 5.38 mW) and 4.20 mW at 50 MS/s in low-power mode (dvdd 0.87 to 1.36 mW), so both power rows fail, the low-power one with the smaller margin to spare. The extracted wiring of the nets that switch every cycle adds up to about 2.8 pF over the 31 columns (clock spines, correction clocks, StrongARM drains and outputs, tails and the correction cells' dynamic nodes), against about 0.1 pF in the schematic's estimate.
      - serious
-     - A budget of about 1.1 pF of switched wiring over the whole bank (35 fF a column, spines included), which costs at most 0.7 mW at full rate and 0.18 mW in low power. The column was redrawn 72.7 um tall with metal4 spines over the rows that take the clocks and one shared inverted correction clock in place of 31 local inverters, which took the switched wiring to 2296.4 fF. The full-rate row is now met (14.84 mW) and the low-power row is still missed (4.10 mW), so it stays in ``signoff/pending`` with the paths not yet tried.
+     - A budget of about 1.1 pF of switched wiring over the whole bank (35 fF a column, spines included), which costs at most 0.7 mW at full rate and 0.18 mW in low power. The column was redrawn 72.7 um tall with metal4 spines over the rows that take the clocks and one shared inverted correction clock in place of 31 local inverters, which took the switched wiring to 2296.4 fF. The full-rate row was then met (14.84 mW) and the low-power row still missed (4.10 mW). Three more recorded attempts narrowed the reset pfets, the tail and the clk_sample driver. Reset pfets narrower than 2/0.3 um left the comparator without a decision, and the kept drawing gives 14.787 and 4.086 mW, so the low-power row stays in ``signoff/pending`` with its next path.
      - ``power_200`` and ``power_50_lowpower`` on the extracted bank, and the table of extracted wiring by net type in the design notes (``python3 -m measure.wiring``)
    * - Y2
      - The drawn StrongARM is not mirror-symmetric. Per column, set_n couples 1.79 fF to clk_sample and 3.65 fF to dvdd, and reset_n 2.44 fF and 3.14 fF. The bank then has a common offset of about -10 mV at the comparator inputs (every code error of the extracted-bank sine is one code high, at both slopes), and the comparator testbench on the extracted bank gives no decision at its 1 mV input. No row read a common offset, because the offset sigma is taken about the mean and the bank's own words are driven at 25 mV.
      - serious
-     - The StrongARM and its latch are drawn mirror-symmetric about the column's axis, with every net of a pair beside the same neighbours (set_n and reset_n now couple 70.4 and 71.4 fF to clk_sample over the bank). The comparator testbench prints the bank's systematic offset (the mean of the offsets found by successive approximation) at every corner, and measures the decision time at 1 mV about the comparator's own offset. The offset fell from -12.7 to -4.2 mV and still misses 2 mV, and the decision takes 0.78 ns at slow_cold, so both rows stay in ``signoff/pending``.
+     - The StrongARM and its latch are drawn mirror-symmetric about the column's axis, with every net of a pair beside the same neighbours (set_n and reset_n now couple 70.4 and 71.4 fF to clk_sample over the bank). The comparator testbench prints the bank's systematic offset (the mean of the offsets found by successive approximation) at every corner, and measures the decision time at 1 mV about the comparator's own offset. The offset fell from -12.7 to -4.2 mV. The rest came from the inn track's coupling to the tail and from set_n and reset_n coupling to the neighbouring column. A vss line between the input tracks and the pair and another on every column boundary bring it to -0.66 to -0.79 mV over the corners, which meets the row. The decision still takes 0.78 ns at slow_cold after three recorded attempts, so that row stays in ``signoff/pending``.
      - ``comparator_systematic_offset`` (comparator testbench, extracted bank)
    * - Y3
      - The review row X1 says that a run without the ladder's tap capacitors shows that the loss row can fail, but no such run was recorded.
