@@ -123,29 +123,29 @@ The SNDR at 200 MS/s near Nyquist is best read on the model's 4096-point record.
      - Ideal, same samples
      - Residual code error, rms and worst
    * - typical
-     - 30.19 dB, ENOB 4.72
-     - 29.59 dB, ENOB 4.62
-     - 30.23 dB
-     - 0.028, 0.147 LSB
+     - 30.18 dB, ENOB 4.72
+     - 29.66 dB, ENOB 4.64
+     - 30.21 dB
+     - 0.032, 0.114 LSB
    * - slow_cold
-     - 30.52 dB, ENOB 4.78
+     - 30.53 dB, ENOB 4.78
      - 30.10 dB, ENOB 4.71
      - 30.25 dB
-     - 0.007, 0.032 LSB
+     - 0.007, 0.027 LSB
    * - fast_hot
-     - 30.68 dB, ENOB 4.80
-     - 30.64 dB, ENOB 4.80
+     - 30.67 dB, ENOB 4.80
+     - 30.91 dB, ENOB 4.84
      - 30.95 dB
-     - 0.012, 0.054 LSB
+     - 0.009, 0.037 LSB
    * - typical, 50 MS/s low power
      -
-     - 31.03 dB, ENOB 4.86
+     - 30.86 dB, ENOB 4.83
      - 31.28 dB
      - 0.015, 0.081 LSB
 
 Both columns come from the CI run of the table below: the model testbench without mismatch, whose block runs simulate the extracted frontend and comparator bank, and the sine testbench with the frontend and the bank extracted and the ladder and encoder from their schematics. The residual code error is what is left of each code after an ideal quantizer of the input at the pins, with one fitted gain and delay, is taken away.
 
-Every figure below comes from the run of ``make test`` that ``.ci/run`` made on a clean clone at the commit that brought the redrawn comparator bank into the converter (3005 s on eight cores), and the table is written from its sign-off tables by ``make datasheet``. The frontend and the comparator bank are simulated from their extracted layouts (capacitance only) in every testbench that contains them, and the ladder and encoder from their schematics with estimated wire loads on the nets between blocks. The model rows come from the real-number model with parameters from block runs of the same netlists at the same corner and mismatch sample. The margin is the distance from the worst figure to the limit in the row's unit, negative where the row is missed. Stretch rows gate nothing. Rows marked missed are listed, with their reasons, in ``signoff/pending``.
+Every figure below comes from the run of ``make test`` that ``.ci/run`` made on a clean clone at the commit that drew the comparator bank with its shields (2659 s on eight cores), and the table is written from its sign-off tables by ``make datasheet``. The frontend and the comparator bank are simulated from their extracted layouts (capacitance only) in every testbench that contains them, and the ladder and encoder from their schematics with estimated wire loads on the nets between blocks. The model rows come from the real-number model with parameters from block runs of the same netlists at the same corner and mismatch sample. The margin is the distance from the worst figure to the limit in the row's unit, negative where the row is missed. Stretch rows gate nothing. Rows marked missed are listed, with their reasons, in ``signoff/pending``.
 
 .. include:: results.rst
 
@@ -154,14 +154,14 @@ Output spectrum
 
 .. image:: plots/spectrum.png
 
-The spectrum of the 64-conversion sine at 96.9 MHz, -0.5 dBFS and 200 MS/s at typical, from the agreement testbench of the CI run: the transistors with the extracted frontend and comparator bank (29.59 dB SNDR) beside the model on the same source and clock edges (29.70 dB). The record is odd-symmetric, so every even bin is empty.
+The spectrum of the 64-conversion sine at 96.9 MHz, -0.5 dBFS and 200 MS/s at typical, from the agreement testbench of the CI run: the transistors with the extracted frontend and comparator bank (29.66 dB SNDR) beside the model on the same source and clock edges (30.23 dB). The record is odd-symmetric, so every even bin is empty.
 
 Linearity
 ---------
 
 .. image:: plots/linearity.png
 
-DNL and INL of the mismatch sample with the largest INL (sample 9 of the 10 at typical, INL 0.290 LSB), from the model's code-density histogram of 256 conversions a code with an end-point line, in the model testbench of the CI run.
+DNL and INL of the mismatch sample with the largest INL (sample 5 of the 10 at typical, INL 0.218 LSB), from the model's code-density histogram of 256 conversions a code with an end-point line, in the model testbench of the CI run.
 
 SNDR against input frequency
 ----------------------------
@@ -175,16 +175,16 @@ Power
 
 .. image:: plots/power.png
 
-Power by supply in both modes at typical, from the sine testbenches of the CI run: the frontend and bias from avdd (9.72 and 2.72 mW), the ladder from vref_top (0.125 mW in both modes), and the comparator bank, extracted from its layout, and the encoder together from dvdd (4.99 and 1.26 mW, against 3.42 and 0.87 mW with the bank's schematic). The low-power total of 4.10 mW misses its limit of 4 mW, and that row is open. These blocks share dvdd, so the testbench cannot split them further.
+Power by supply in both modes at typical, from the sine testbenches of the CI run: the frontend and bias from avdd (9.72 and 2.72 mW), the ladder from vref_top (0.125 mW in both modes), and the comparator bank, extracted from its layout, and the encoder together from dvdd (4.94 and 1.25 mW, against 3.42 and 0.87 mW with the bank's schematic). The low-power total of 4.09 mW misses its limit of 4 mW, and that row is open after three recorded attempts on the bank. These blocks share dvdd, so the testbench cannot split them further.
 
 Noise
 -----
 
-ngspice has no periodic noise analysis and its transients are noiseless, so the noise figure is an estimate from ``.noise``. The ``noise`` testbench integrates the output noise of the frontend at threshold 16 from 1 kHz to 10 GHz and refers it to the input through the gain there. For the comparator it takes the white noise density of the StrongARM input pair at the start of integration and integrates it over a noise bandwidth of 1/(2 t), where t is the time that the pair takes to pull its drains down by a pfet threshold in a transient of the comparator. The comparator noise is referred to the converter input through the frontend gain. In the CI run at typical the frontend gives 148 uV rms at full rate and 133 uV in low-power mode, referred to the input. The comparator pair gives 789 uV at its own input over an integration of 50 ps, or 189 and 168 uV referred to the converter input through the frontend gains of 4.17 and 4.69. Together they come to 240 uV at full rate and 215 uV in low-power mode (row ``noise_estimate``). This lies far below the quantization noise of 7.2 mV rms (LSB/sqrt(12)), so noise does not limit the SNDR.
+ngspice has no periodic noise analysis and its transients are noiseless, so the noise figure is an estimate from ``.noise``. The ``noise`` testbench integrates the output noise of the frontend at threshold 16 from 1 kHz to 10 GHz and refers it to the input through the gain there. For the comparator it takes the white noise density of the StrongARM input pair at the start of integration and integrates it over a noise bandwidth of 1/(2 t), where t is the time that the pair takes to pull its drains down by a pfet threshold in a transient of the comparator. The comparator noise is referred to the converter input through the frontend gain. In the CI run at typical the frontend gives 147 uV rms at full rate and 133 uV in low-power mode, referred to the input. The comparator pair gives 751 uV at its own input over an integration of 55 ps, or 180 and 160 uV referred to the converter input through the frontend gains of 4.17 and 4.69. Together they come to 233 uV at full rate and 208 uV in low-power mode (row ``noise_estimate``). This lies far below the quantization noise of 7.2 mV rms (LSB/sqrt(12)), so noise does not limit the SNDR.
 
 Layout
 ------
 
 .. image:: layout.png
 
-The frontend (below) and the comparator bank (above) are drawn in Magic from ``layout/frontend.tcl`` and ``layout/comparator_bank.tcl``, and ``make layout-picture`` renders them from the GDS that ``make layout`` writes. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. The outputs leave the frontend's top edge on metal3 in the order of the comparator row, outp(k) at 11.1 k + 47.625 um from the cell's left edge, and the bank's 31 columns repeat at the same pitch of 11.1 um, with the clock driver at one end. The picture stacks the two cells as drawn. They are not yet joined, and the ladder and the encoder are not drawn yet. The README gives the frontend's pin positions. The picture shows the bank as redrawn for power and symmetry, 400.3 um by 72.7 um, with its three clock spines on metal4 fed from the clock driver at the left-hand end.
+The frontend (below) and the comparator bank (above) are drawn in Magic from ``layout/frontend.tcl`` and ``layout/comparator_bank.tcl``, and ``make layout-picture`` renders them from the GDS that ``make layout`` writes. Twenty preamplifier slices abut at a pitch of 22.2 um, with the replica, the bias OTA and the compensation capacitor at the right-hand end. The outputs leave the frontend's top edge on metal3 in the order of the comparator row, outp(k) at 11.1 k + 47.625 um from the cell's left edge, and the bank's 31 columns repeat at the same pitch of 11.1 um, with the clock driver at one end. The picture stacks the two cells as drawn. They are not yet joined, and the ladder and the encoder are not drawn yet. The README gives the frontend's pin positions. The picture shows the bank as redrawn for power and symmetry, 400.3 um by 72.7 um, with its three clock spines on metal4 fed from the clock driver at the left-hand end, and the vss shields on metal3 along the column boundaries.

@@ -33,16 +33,16 @@ The code of the sample taken at rising edge n of clk is valid from shortly after
 
 ## Results
 
-Every figure in this section comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design at the commit that brought the redrawn comparator bank into the converter (its tables are `build/signoff/teaflash/spec/table.md`, `build/signoff/frontend/spec/table.md` and `build/signoff/comparator_bank/spec/table.md`). Every testbench that contains the frontend or the comparator bank simulates their netlists extracted from the drawn layouts, with capacitance only. The ladder and the encoder are simulated from their schematics, with estimated wire loads on the nets between blocks. The sign-off table therefore reads "met on the schematic" for every row whose testbench holds the ladder or the encoder. The model rows come from the real-number model, fitted at each corner and mismatch sample to block runs of the same netlists. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance).
+Every figure in this section comes from the `signoff run` that `make test` made when `.ci/run` was run on a clean clone of this design at the commit that drew the comparator bank with its shields and brought its attempts on the power and decision rows (its tables are `build/signoff/teaflash/spec/table.md`, `build/signoff/frontend/spec/table.md` and `build/signoff/comparator_bank/spec/table.md`). Every testbench that contains the frontend or the comparator bank simulates their netlists extracted from the drawn layouts, with capacitance only. The ladder and the encoder are simulated from their schematics, with estimated wire loads on the nets between blocks. The sign-off table therefore reads "met on the schematic" for every row whose testbench holds the ladder or the encoder. The model rows come from the real-number model, fitted at each corner and mismatch sample to block runs of the same netlists. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, high resistance and capacitance) and fast_hot (ff, 1.9 V, 85 C, low resistance and capacitance).
 
 The SNDR at 200 MS/s near Nyquist is best read on the model's 4096-point record. The transistor sine testbench takes 64 conversions, on which an ideal quantizer alone gives 30.3 to 31.5 dB depending on where the samples fall (teaflash architecture, section Budgets), so its figure carries that spread. The sine post prints the ideal SNDR of the same sampled record, and the loss to it is the figure to judge a change by. ENOB is (SNDR - 1.76 dB) / 6.02 dB.
 
 | Corner | Model, 4096 points | Transistors, 64 points | Ideal quantizer, same 64 samples | Residual code error, rms and worst |
 |---|---|---|---|---|
-| typical | 30.19 dB, ENOB 4.72 | 29.59 dB, ENOB 4.62 | 30.23 dB | 0.028, 0.147 LSB |
-| slow_cold | 30.52 dB, ENOB 4.78 | 30.10 dB, ENOB 4.71 | 30.25 dB | 0.007, 0.032 LSB |
-| fast_hot | 30.68 dB, ENOB 4.80 | 30.64 dB, ENOB 4.80 | 30.95 dB | 0.012, 0.054 LSB |
-| typical, 50 MS/s low power | | 31.03 dB, ENOB 4.86 | 31.28 dB | 0.015, 0.081 LSB |
+| typical | 30.18 dB, ENOB 4.72 | 29.66 dB, ENOB 4.64 | 30.21 dB | 0.032, 0.114 LSB |
+| slow_cold | 30.53 dB, ENOB 4.78 | 30.10 dB, ENOB 4.71 | 30.25 dB | 0.007, 0.027 LSB |
+| fast_hot | 30.67 dB, ENOB 4.80 | 30.91 dB, ENOB 4.84 | 30.95 dB | 0.009, 0.037 LSB |
+| typical, 50 MS/s low power | | 30.86 dB, ENOB 4.83 | 31.28 dB | 0.015, 0.081 LSB |
 
 The residual code error is the difference between each code and an ideal quantizer of the input at the pins after one common gain and delay are fitted. In the design review's runs at typical it was 0.002 LSB rms with the schematic bank and 0.037 LSB with the first drawing of the bank, mostly through that drawing's common comparator offset. Before the bank was extracted the transistor sine gave 31.1, 30.6 and 31.6 dB and 31.6 dB in low power (the CI run at the commit that added the real-number model).
 
@@ -50,19 +50,19 @@ An empty cell is a corner that the row does not ask for. Two values in a cell ar
 
 | Row | Limit | typical | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
-| SNDR at 200 MS/s, 96.9 MHz input at -0.5 dBFS | at least 27 dB | 29.6 dB | 30.1 dB | 30.6 dB | sine |
-| SNDR at 200 MS/s, margin for mismatch | at least 29 dB | 29.6 dB | 30.1 dB | 30.6 dB | sine |
-| Loss to an ideal quantizer of the same sampled input | at most 1 dB | 0.65 dB | 0.15 dB | 0.30 dB | sine |
-| SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 31.0 dB | | | sine |
-| Power at 200 MS/s, ladder and encoder included | at most 15 mW | 14.84 mW | | | sine |
-| Power at 50 MS/s, low-power mode (open) | at most 4 mW | 4.10 mW | | | sine |
-| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.207 LSB | | | model |
-| INL, end-point line, worst of 10 mismatch samples | at most 0.5 LSB | 0.290 LSB | | | model |
-| DNL before mismatch | at most 0.5 LSB | 0.050 LSB | 0.037 LSB | 0.060 LSB | model |
-| SFDR at 200 MS/s, 4096 points near Nyquist (stretch) | at least 36 dBc | 42.5 dBc | 40.5 dBc | 42.0 dBc | model |
-| Model against transistors, SNDR at 200 MS/s | at most 1.5 dB | 0.11 dB | | | agreement |
+| SNDR at 200 MS/s, 96.9 MHz input at -0.5 dBFS | at least 27 dB | 29.7 dB | 30.1 dB | 30.9 dB | sine |
+| SNDR at 200 MS/s, margin for mismatch | at least 29 dB | 29.7 dB | 30.1 dB | 30.9 dB | sine |
+| Loss to an ideal quantizer of the same sampled input | at most 1 dB | 0.55 dB | 0.15 dB | 0.03 dB | sine |
+| SNDR at 50 MS/s, low-power mode, 24.2 MHz input | at least 28 dB | 30.9 dB | | | sine |
+| Power at 200 MS/s, ladder and encoder included | at most 15 mW | 14.79 mW | | | sine |
+| Power at 50 MS/s, low-power mode (open) | at most 4 mW | 4.09 mW | | | sine |
+| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.195 LSB | | | model |
+| INL, end-point line, worst of 10 mismatch samples | at most 0.5 LSB | 0.218 LSB | | | model |
+| DNL before mismatch | at most 0.5 LSB | 0.028 LSB | 0.018 LSB | 0.034 LSB | model |
+| SFDR at 200 MS/s, 4096 points near Nyquist (stretch) | at least 36 dBc | 42.4 dBc | 40.5 dBc | 42.1 dBc | model |
+| Model against transistors, SNDR at 200 MS/s | at most 1.5 dB | 0.56 dB | | | agreement |
 | Codes never produced within 1 LSB of the ideal code, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
-| Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 1 | midramp |
+| Code error, 1 LSB ramp across threshold 16 | at most 1 LSB | 0 | 0 | 0 | midramp |
 | Code error half an LSB either side of threshold 16, 45% and 55% clock high time | 0 | 0, 0 | 0, 0 | 0, 0 | midscale |
 | Ladder span at the pins, 10 Ohm sources | 472.6 to 477.4 mV | 473.1 mV | 473.3 mV | 472.9 mV | sine |
 | Miscorrected words, a single bubble at every position | 0 | 0 of 37 | 0 of 37 | 0 of 37 | bubble |
@@ -76,21 +76,21 @@ An empty cell is a corner that the row does not ask for. Two values in a cell ar
 | Static threshold INL, end-point line | at most 0.1 LSB | 0.035, 0.071 | 0.024, 0.066 | 0.045, 0.075 | frontend_dc |
 | Threshold error rms at full rate, mean of 10 mismatch samples | at most 2.0 mV | 1.57 mV | | | model |
 | Smallest frontend gain at a threshold | at least 3.5 | 4.15, 4.68 | 4.47, 5.01 | 3.89, 4.41 | frontend_dc |
-| Frontend bandwidth, worst output (open) | at least 350, 90 MHz | 235, 71.3 MHz | 207, 64.0 MHz | 268, 81.6 MHz | frontend_ac |
-| Delay step between direct and interpolated outputs (open) | at most 20 ps | 39.3 ps | 45.3 ps | 34.8 ps | frontend_ac |
-| Dynamic threshold error rms (open) | at most 0.15 LSB | 0.634, 0.467 | 0.767, 0.548 | 0.495, 0.374 | frontend_tran |
-| Dynamic threshold error, worst (open) | at most 0.35 LSB | 1.09, 0.817 | 1.36, 0.954 | 0.873, 0.646 | frontend_tran |
-| Comparator decision, 1 mV about its own offset (open) | at most 0.6 ns | 0.547 ns | 0.782 ns | 0.477 ns | comparator |
-| Comparator systematic offset, mean of columns 1, 16 and 31 (open) | within 2 mV either way | -4.15 mV | -4.13 mV | -4.34 mV | comparator |
-| Comparator offset sigma, mean of 10 mismatch samples | at most 4.5 mV | 4.08 mV | | | model |
-| Input-referred noise, estimate from .noise (stretch) | at most 2500 uV | 240, 215 uV | | | noise |
+| Frontend bandwidth, worst output (open) | at least 350, 90 MHz | 235, 71.1 MHz | 207, 63.9 MHz | 268, 81.6 MHz | frontend_ac |
+| Delay step between direct and interpolated outputs (open) | at most 20 ps | 39.5 ps | 45.4 ps | 34.8 ps | frontend_ac |
+| Dynamic threshold error rms (open) | at most 0.15 LSB | 0.634, 0.468 | 0.767, 0.550 | 0.497, 0.377 | frontend_tran |
+| Dynamic threshold error, worst (open) | at most 0.35 LSB | 1.10, 0.818 | 1.37, 0.956 | 0.879, 0.642 | frontend_tran |
+| Comparator decision, 1 mV about its own offset (open) | at most 0.6 ns | 0.556 ns | 0.781 ns | 0.487 ns | comparator |
+| Comparator systematic offset, mean of columns 1, 16 and 31 | within 2 mV either way | -0.66 mV | -0.79 mV | -0.65 mV | comparator |
+| Comparator offset sigma, mean of 10 mismatch samples | at most 4.5 mV | 3.92 mV | | | model |
+| Input-referred noise, estimate from .noise (stretch) | at most 2500 uV | 233, 208 uV | | | noise |
 | Encoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | encoder_bench (RTL in Icarus) |
 | Encoder setup and hold slack, ss_100C_1v60 and ff_n40C_1v95, 5% derate | at least 0 ns | 0.518, 0.202 ns | | | encoder_flow (routed) |
 | Encoder routing and antenna violations | 0 | 0 | | | encoder_flow (routed) |
 
 The bank alone (`signoff run signoff/comparator_bank.toml`) ends SIGNOFF PASS in the same run: DRC clean in both decks, LVS matching, no bubble word wrong at any corner, and its layout fault caught.
 
-With the bank extracted the full-rate power row holds with 0.16 mW to spare, and the low-power row is missed by 0.10 mW. Of the extracted bank's power, dvdd takes 4.99 mW at full rate and 1.26 mW in low power, against 3.42 and 0.87 mW with the schematic bank. The frontend takes 9.72 and 2.72 mW from avdd and the ladder 0.12 mW from vref_top in both modes. Nothing is left for the ladder's drawing or the routed encoder's wiring in low-power mode until the bank's wiring falls further (design notes, section on the comparator bank layout). The comparator's decision time at slow_cold and its systematic offset are open for the same drawing. With 10 mismatch samples the worst threshold error of ladder and frontend is 0.193 LSB and the worst threshold INL 0.232 LSB, comparators not included (stretch rows, read from the model testbench's block runs). The frontend's bandwidth, delay-match and dynamic-error rows are open for the drawn interpolation network's wiring, as before, and the extracted bank's load takes a further 4 to 5% off the bandwidth. The design notes give every attempt and its figures.
+With the bank extracted the full-rate power row holds with 0.21 mW to spare, and the low-power row is missed by 0.09 mW. Of the extracted bank's power, dvdd takes 4.94 mW at full rate and 1.25 mW in low power, against 3.42 and 0.87 mW with the schematic bank. The frontend takes 9.72 and 2.72 mW from avdd and the ladder 0.12 mW from vref_top in both modes. The low-power row and the comparator's decision time at slow_cold stay open after three recorded attempts each on the bank's drawing and sizes, and the comparator's systematic offset is met since a vss shield runs between the input tracks and the input pair and along every column boundary (design notes, sections on the comparator bank layout). With 10 mismatch samples the worst threshold error of ladder and frontend is 0.193 LSB and the worst threshold INL 0.232 LSB, comparators not included (stretch rows, read from the model testbench's block runs). The frontend's bandwidth, delay-match and dynamic-error rows are open for the drawn interpolation network's wiring, as before, and the extracted bank's load takes a further 4 to 5% off the bandwidth. The model's agreement with the transistors moved from 0.11 to 0.56 dB with this drawing, within the 1.5 dB allowed: on the same 64 conversions the transistors gave 29.66 dB and the model 30.23 dB. The design notes give every attempt and its figures.
 
 ## Using it
 
@@ -148,23 +148,23 @@ The comparator bank repeats one column at the frontend's output pitch of 11.1 um
 
 ## Testbench cost
 
-Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point, with the KLU solver. The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency. The seconds with the extracted bank are the wall times of the CI run of the results above, where the three configurations ran side by side and kept about ten simulations on eight cores, so they read about a quarter above a run alone. The seconds with the schematic bank come from the CI run at the commit that added the real-number model, with the frontend extracted and the bank simulated from its schematic with estimated wire loads. The sine and midramp decks take a largest step of a fiftieth of the clock period. The ramp and midscale decks take a 25th and reltol 2e-3, which gave them the same codes at typical (design notes), so their seconds are not comparable one for one.
+Each whole-converter testbench runs as one ngspice transient on one thread, from its operating point, with the KLU solver. The simulated conversions include 4 skipped at the start and the 3 of the pipeline latency. The seconds with the extracted bank are the wall times of the CI run of the results above, with the shielded bank, where the three configurations ran side by side and kept about ten simulations on eight cores, so they read about a quarter above a run alone. The seconds with the schematic bank come from the CI run at the commit that added the real-number model, with the frontend extracted and the bank simulated from its schematic with estimated wire loads. The sine and midramp decks take a largest step of a fiftieth of the clock period. The ramp and midscale decks take a 25th and reltol 2e-3, which gave them the same codes at typical (design notes), so their seconds are not comparable one for one.
 
 | Testbench | Conversions simulated | Seconds, schematic bank (typical, slow_cold, fast_hot) | Seconds a conversion | Seconds, extracted bank (typical, slow_cold, fast_hot) | Seconds a conversion |
 |---|---|---|---|---|---|
-| sine, 200 MS/s, 64 conversions | 71 | 428, 496, 413 | 5.8 to 7.0 | 642, 707, 602 | 8.5 to 10.0 |
-| sine, 50 MS/s low power | 71 | 489 | 6.9 | 755 | 10.6 |
-| ramp, 70 conversions | 77 | 415, 457, 434 | 5.4 to 5.9 | 466, 507, 459 | 6.0 to 6.6 |
-| midramp, 32 conversions over 1 LSB | 39 | 201, 215, 213 | 5.2 to 5.5 | 291, 304, 301 | 7.5 to 7.8 |
-| midscale, each duty cycle, 12 conversions | 19 | 99 to 115 | 5.2 to 6.1 | 112 to 127 | 5.9 to 6.7 |
-| bubble (bank and encoder), each duty cycle, 37 judged words | 42 | 83 to 111 | 2.0 to 2.6 | 172 to 206 | 4.1 to 4.9 |
-| frontend_tran, full rate and low power, DC sweep then 35 conversions | 38 | 275 to 355 | 6.8 to 9.3 with the sweep | 399 to 513 | 10.5 to 13.5 with the sweep |
-| comparator (offset search, then decision) | | | | 141, 137, 131 | |
-| model (block runs, then Icarus) | | 105, 109, 101, and 105 to 149 for each of 10 samples | | 202, 204, 194, and 277 to 486 for each of 10 samples | |
-| agreement (block runs, the sine deck, Icarus) | 71 | 524 | | 793, of which 557 CPU-s in the sine deck | 7.8 for the sine deck |
-| bank_words (`signoff/comparator_bank.toml`), 40 judged words | 42 | | | 221, 440, 218 | 5.2 to 10.5 |
+| sine, 200 MS/s, 64 conversions | 71 | 428, 496, 413 | 5.8 to 7.0 | 633, 698, 650 | 8.9 to 9.8 |
+| sine, 50 MS/s low power | 71 | 489 | 6.9 | 760 | 10.7 |
+| ramp, 70 conversions | 77 | 415, 457, 434 | 5.4 to 5.9 | 482, 497, 450 | 5.8 to 6.5 |
+| midramp, 32 conversions over 1 LSB | 39 | 201, 215, 213 | 5.2 to 5.5 | 332, 317, 320 | 8.1 to 8.5 |
+| midscale, each duty cycle, 12 conversions | 19 | 99 to 115 | 5.2 to 6.1 | 95 to 112 | 5.0 to 5.9 |
+| bubble (bank and encoder), each duty cycle, 37 judged words | 42 | 83 to 111 | 2.0 to 2.6 | 153 to 186 | 3.6 to 4.4 |
+| frontend_tran, full rate and low power, DC sweep then 35 conversions | 38 | 275 to 355 | 6.8 to 9.3 with the sweep | 286 to 405 | 7.5 to 10.7 with the sweep |
+| comparator (offset search, then decision) | | | | 147, 133, 144 | |
+| model (block runs, then Icarus) | | 105, 109, 101, and 105 to 149 for each of 10 samples | | 200, 201, 208, and 198 to 488 for each of 10 samples | |
+| agreement (block runs, the sine deck, Icarus) | 71 | 524 | | 757, of which 531 CPU-s in the sine deck | 7.5 for the sine deck |
+| bank_words (`signoff/comparator_bank.toml`), 40 judged words | 42 | | | 473, 472, 197 | 4.7 to 11.3 |
 
-The whole CI run took 3005 s (50 minutes) on eight cores, and `.ci/run` counted 342.5 CPU-minutes in its child processes. That is over the 200 CPU-minutes within which a machine of two cores finishes inside CI's limit of 120 minutes, so CI cost is open in `signoff/pending`. Summed over the runs' wall times, which overstate CPU time by the sharing of cores, the largest parts were the model's ten mismatch samples (67 minutes, where the frontend's AC runs with the extracted bank as load took 146 to 353 CPU-s a sample against 80 without mismatch), the sine (45), frontend_tran (45), bubble (28), the ramp (24), frontend_ac (19), midramp (15), agreement (13), midscale (12), the model's three corners (10), frontend_dc (10) and noise (10). The planted faults took 6.5 minutes of wall time. The bank's configuration took about 17 minutes and the frontend's about 5. The longest single run, the agreement testbench, took 793 s, within the 15 CPU-minutes allowed for one run.
+The whole CI run took 2659 s (44 minutes) on eight cores, and `.ci/run` counted 293.4 CPU-minutes in its child processes, against 3005 s and 342.5 CPU-minutes at the previous landing. That is still over the 200 CPU-minutes within which a machine of two cores finishes inside CI's limit of 120 minutes, so CI cost stays open in `signoff/pending`. The saving came from ngspice's operating points: the frontend's AC decks step gmin by 100, and frontend_dc, frontend_tran and noise skip the direct Newton attempt that failed at every point, all with the same figures (design notes). Summed over the runs' wall times, which overstate CPU time by the sharing of cores, the largest parts were the model testbench (56 minutes, of which the frontend's AC runs took 85 to 390 CPU-s a run), the sine (46), frontend_tran (35), bubble (25), the ramp (24), frontend_ac (22), bank_words (19), midramp (16), agreement (13) and midscale (10). The planted faults of the converter took 6 minutes of wall time. The longest single run, the model testbench on mismatch sample 7, took 488 s, within the 15 CPU-minutes allowed for one run.
 
 ## Documents
 
