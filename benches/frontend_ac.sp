@@ -40,9 +40,9 @@ xbank dvdd 0 0
 
 .option num_threads=1
 
-* Step gmin by a factor of 100 rather than 10. With the bank's latches held in reset, every bias point's
-* operating point needs gmin stepping, and the larger steps reach the same point in a third of the time.
-.option gminfactor=100
+* Skip the operating point's direct Newton attempt, because it fails at every bias point with the
+* bank held in reset and the dynamic gmin stepping that follows starts from zero anyway.
+.option noopiter
 
 .control
 save outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6 outp7 outn7 outp8 outn8

@@ -36,9 +36,9 @@ xbank dvdd vss vss
 
 .option num_threads=1
 
-* Step gmin by a factor of 100 rather than 10. With the bank's latches held in reset, every bias point's
-* operating point needs gmin stepping, and the larger steps reach the same point in a third of the time.
-.option gminfactor=100
+* Skip the operating point's direct Newton attempt, because it fails at every bias point with the
+* bank held in reset and the dynamic gmin stepping that follows starts from zero anyway.
+.option noopiter
 
 .control
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
