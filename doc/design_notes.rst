@@ -664,6 +664,9 @@ Gmin stepping in the frontend's AC decks
 
    The frontend's two AC decks (the model's and ``frontend_ac``) now step gmin by 100. ``signoff sim signoff/teaflash.toml model --corner typical --samples 2 -j 2`` then gave the model parameters of the CI run to eight digits and the same sine and ramp codes at typical and in samples 1 and 2, with the AC deck at 104, 86 and 108 CPU-s against 80, 266 and 255 in the CI run (the new runs shared the machine with four other simulations). ``signoff sim signoff/teaflash.toml frontend_ac --corner typical --at lowpower=0`` gives the CI run's figures exactly.
 
+Direct Newton attempts in the AC decks
+   The factor of 100 did not hold up on the CI run with the shielded bank. The model's AC deck took 85 to 102 CPU-s at the corners and 92 to 390 CPU-s on the mismatch samples, and ``frontend_ac`` took longer than before. Scratch copies of that run's folders, three runs side by side, gave these seconds. On mismatch sample 7 of the model's AC deck, 339 s with the factor of 100 (every point fell back from dynamic gmin stepping to slower methods), 110 s with 300 and 74 s with ``.option noopiter`` and the default factor. Without mismatch, 87, 77 and 47 s. On ``frontend_ac`` at typical in full-rate mode, 187 s with the factor of 100, 146 s with the default and 100 s with ``noopiter``, all with the same six figures to every printed digit. The model's responses with ``noopiter`` agree with those of the factor of 100 within 5e-8 of their largest value. Both AC decks now skip the direct Newton attempt, as the block testbenches below do, and keep ngspice's default gmin factor.
+
 Direct Newton attempts in the block testbenches
    Under signoff, ngspice runs in its HSPICE compatibility mode, in which a DC sweep solves a whole operating point at every point. In ``frontend_dc``, ``frontend_tran`` and ``noise`` every one of those operating points fails its direct Newton attempt and falls back to dynamic gmin stepping, which starts again from zero: 111 of 111 sweep points in ``frontend_dc`` at all three corners, the 45 sweep points of ``frontend_tran`` and its sine's operating point, and all four analyses of ``noise``. ``.option noopiter`` skips the attempt and reaches the same solutions. Each change was compared with ``signoff sim signoff/teaflash.toml BENCH --corner typical`` in every mode the configuration runs, old and new deck on the same build. The seconds are ngspice run times on a shared machine.
 
