@@ -698,5 +698,5 @@ Direct Newton attempts in the block testbenches
    Tried and not kept: ``reltol=2e-3`` on frontend_tran's sine moved the rms error from 0.634 to 0.646 LSB and the pairs from 135 to 133; a largest step of a 25th of the clock period saved nothing and moved the worst error from 1.093 to 1.111 LSB; a 40 mV sweep step kept every full-rate figure but moved the low-power worst error from 0.817 to 0.956 LSB. ``reltol=2e-3`` saved nothing on the bubble testbench, moved the correction delay at 45% high time from 287.9 to 296.6 ps and stopped the post on a word with three hot positions at 50%. On startup it moved the low-power start-up time from 199.48 to 199.52 ns for 10% of time. On mode_change and bias_loop the saving was within the timing noise, and bank_words converges directly and already takes KLU. Source stepping in place of gmin stepping moved outputs by up to 53 uV.
 
 CI time after the operating-point changes
-   The CI run of the shielded bank, with the AC decks stepping gmin by 100 and frontend_dc, frontend_tran and noise skipping the direct Newton attempt, took 2659 s on eight cores and 293.4 CPU-minutes (342.5 before). Summed over the runs' wall times, the model testbench fell from 77 to 56 minutes, frontend_tran from 45 to 35, noise from 10 to 3 and frontend_dc from 10 to 6. The frontend's AC runs still took 85 to 102 CPU-s at the three corners and 92 to 390 CPU-s on the mismatch samples, where the gmin steps sometimes fall back to slower methods. CI therefore still misses the 200 CPU-minutes that a two-core machine needs. The whole-converter transients (sine, ramp, midramp, midscale, bubble, frontend_tran, agreement) now make up about 60% of it, and every solver setting tried on them moved a figure.
+   The CI run of the shielded bank, with the AC decks stepping gmin by 100 and frontend_dc, frontend_tran and noise skipping the direct Newton attempt, took 2659 s on eight cores and 293.4 CPU-minutes (342.5 before). Summed over the runs' wall times, the model testbench fell from 77 to 56 minutes, frontend_tran from 45 to 35, noise from 10 to 3 and frontend_dc from 10 to 6. The next CI run, with both AC decks skipping the direct Newton attempt as well, took 2612 s and 296.8 CPU-minutes. ``frontend_ac`` fell from 22 to 15 wall-minutes, but the model testbench rose to 63: its AC deck took 59 to 71 CPU-s at the corners and 75 to 297 CPU-s on the mismatch samples, where sample 7 fell from 390 to 75 CPU-s and samples 1, 2, 5 and 10 rose from 118 to 216 CPU-s to 273 to 297. How long an operating point with mismatch takes thus depends on the sample more than on either setting, and CI still misses the 200 CPU-minutes that a two-core machine needs. The whole-converter transients (sine, ramp, midramp, midscale, bubble, frontend_tran, agreement) make up about 60% of it, and every solver setting tried on them moved a figure.
 
