@@ -189,7 +189,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=M5
 L=0.15
 W=40
-nf=11
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -217,7 +217,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=M7
 L=0.15
 W=112
-nf=30
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,7 +231,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 700 60 0 0 {name=M8
 L=0.15
 W=36
-nf=10
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
